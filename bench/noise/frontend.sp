@@ -1,0 +1,40 @@
+* front end held in one phase by static controls, bolometers at 0 K
+
+vsupply vdd 0 {vdd}
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 50
+cvcm vcm 0 100p
+vdet det 0 1.25 ac 1
+vref ref 0 0.55
+rdet det in 50k
+rref in ref 50k
+cline in 0 2p
+iref vdd iref 1u
+rirefsource iref 0 1g
+cirefsource iref 0 1p
+
+xbias vdd 0 nbias ncas pbias pcas bias
+xota vdd 0 vcm sense out nbias ncas pbias pcas ota
+xintegrator vdd 0 out sum in vcm sense reset integrate integrator
+xmirror vdd 0 iref sum vcm deintegrate ncas mirror
+ccomparator out 0 50f
+
+vreset reset 0 0
+vintegrate integrate 0 {state_integrate*vdd}
+vdeintegrate deintegrate 0 {state_deintegrate*vdd}
+
+* a noiseless dc path across the capacitor sets the operating point; it resonates below 0.1 Hz
+lhold out sum 1e12
+
+.control
+set num_threads=1
+noise v(out,sum) vdet dec 20 1 1e9 1
+noise v(sum,vcm) vdet dec 20 1 1e9
+setplot noise1
+let capacitor = onoise_spectrum
+let bolometers = sqrt(onoise_rdet^2 + onoise_rref^2)
+let summing = noise3.onoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata frontend.dat capacitor bolometers summing
+.endc

@@ -1,0 +1,128 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import waveform
+
+BOLTZMANN = 1.380649e-23
+CLOCK_SECONDS = 50e-9
+INTEGRATION_SECONDS = 32 * CLOCK_SECONDS
+CAPACITANCE = 5e-12
+LSB_COULOMB = 6.25e-15
+LSB_VOLTS = LSB_COULOMB / CAPACITANCE
+# d(dI)/dT at 0 K: 7 uA * 0.03 per K, the lowest slope over the span
+SLOPE_AMPS_PER_K = 7e-6 * 0.03
+SLOPE_LSB_PER_K = 256 * SLOPE_AMPS_PER_K / 1e-6
+# de-integration clocks at 0 K and 4 K, from the ideal transfer with its 5 LSB pedestal
+DEINTEGRATION_CLOCKS = {"0k": 5, "4k": 249}
+
+
+def window(frequency, seconds):
+    """|1 - exp(-j 2 pi f T)|^2: the change of a voltage over T."""
+    return 4 * np.sin(np.pi * frequency * seconds) ** 2
+
+
+def rms(frequency, density, weight=None):
+    """Root of the integral of density^2 * weight over frequency (density in units/sqrt(Hz))."""
+    power = np.asarray(density) ** 2
+    if weight is not None:
+        power = power * weight
+    return math.sqrt(np.trapezoid(power, frequency))
+
+
+def volts_to_mk(volts):
+    return 1000 * volts / LSB_VOLTS / SLOPE_LSB_PER_K
+
+
+def amps_to_mk(amps):
+    return 1000 * amps / SLOPE_AMPS_PER_K
+
+
+def ktc_mk(kelvin):
+    return volts_to_mk(math.sqrt(BOLTZMANN * kelvin / CAPACITANCE))
+
+
+def quadrature(terms):
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
+def run_deck(name, body, parameters, output=None):
+    """Write a deck from the kit header, the cells and a body, run ngspice, return its output."""
+    folder = waveform.run_folder()
+    if output and os.path.exists(os.path.join(folder, output)):
+        os.remove(os.path.join(folder, output))
+    deck = os.path.join(folder, f"{name}.sp")
+    lines = [f"noise estimate {name}", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".param {key}={value}" for key, value in parameters.items()]
+    with open(body) as handle:
+        lines.append(handle.read())
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
+        raise waveform.WaveformError(f"ngspice failed on {name}: see {name}.log")
+    return result.stdout
+
+
+def printed(output, name):
+    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    if len(match) != 1:
+        raise waveform.WaveformError(f"expected one line '{name} = number', found {len(match)}")
+    return float(match[0])
+
+
+def spectrum(path, columns):
+    table = waveform.read(path, ["frequency"] + columns, min_rows=20)
+    frequency = table["frequency"]
+    if frequency[0] > 1.0 + 1e-9:
+        raise waveform.WaveformError(f"{path}: the sweep starts at {frequency[0]:g} Hz, not 1 Hz")
+    return frequency, table
+
+
+def main():
+    folder = waveform.run_folder()
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+
+    run_deck("integrate", "bench/noise/frontend.sp", {"state_integrate": 1, "state_deintegrate": 0}, "frontend.dat")
+    frequency, table = spectrum(os.path.join(folder, "frontend.dat"), ["capacitor", "bolometers"])
+    weight = window(frequency, INTEGRATION_SECONDS)
+    integration_total = volts_to_mk(rms(frequency, table["capacitor"], weight))
+    bolometer_mk = volts_to_mk(rms(frequency, table["bolometers"], weight))
+    front_end_mk = math.sqrt(max(integration_total ** 2 - bolometer_mk ** 2, 0.0))
+
+    run_deck("deintegrate", "bench/noise/frontend.sp", {"state_integrate": 0, "state_deintegrate": 1}, "frontend.dat")
+    frequency, table = spectrum(os.path.join(folder, "frontend.dat"), ["capacitor", "summing"])
+    mirror = {corner: volts_to_mk(rms(frequency, table["capacitor"], window(frequency, clocks * CLOCK_SECONDS)))
+              for corner, clocks in DEINTEGRATION_CLOCKS.items()}
+    sampling_mk = volts_to_mk(rms(frequency, table["summing"]))
+
+    output = run_deck("comparator", "bench/noise/comparator.sp", {})
+    comparator_mk = volts_to_mk(1e-6 * printed(output, "comparator_noise_uv"))
+    latch_mk = volts_to_mk(1e-6 * printed(output, "latch_noise_uv"))
+
+    terms = {
+        "bolometer_mk": bolometer_mk,
+        "ota_and_switches_mk": front_end_mk,
+        "sampling_mk": sampling_mk,
+        "comparator_mk": comparator_mk,
+        "mirror_mk": max(mirror.values()),
+        "reset_ktc_mk": ktc_mk(kelvin),
+    }
+    print("note: noise_mk is an estimate from .noise at the operating point of each phase, not a periodic noise analysis")
+    print(f"mirror_0k_mk = {mirror['0k']:.4g}")
+    print(f"mirror_4k_mk = {mirror['4k']:.4g}")
+    print(f"latch_mk = {latch_mk:.4g}")
+    for name, value in terms.items():
+        waveform.emit(name, value)
+    waveform.emit("noise_mk", quadrature(terms))
+
+
+if __name__ == "__main__":
+    waveform.main_guard(main)

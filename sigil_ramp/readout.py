@@ -1,0 +1,79 @@
+import argparse
+import os
+
+import numpy as np
+
+from . import waveform
+
+CONVERSIONS = ("0p5k", "2k", "3k5k", "0k", "4k")
+BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+# the code register and valid change on the same edge, so the bits are read a little later
+SETTLE_SECONDS = 10e-9
+
+
+def codes(table):
+    """Code, overflow and end time of each conversion, one per start pulse, in order."""
+    time = table["time"]
+    high = table["v(vdd)"].max()
+    half = high / 2
+    starts = waveform.crossings(time, table["v(start)"], half, +1)
+    valid_rises = waveform.crossings(time, table["v(valid)"], half, +1)
+    results = []
+    for index, start in enumerate(starts):
+        limit = starts[index + 1] if index + 1 < len(starts) else time[-1]
+        ends = [t for t in valid_rises if start < t < limit]
+        if not ends:
+            raise waveform.WaveformError(f"conversion {index + 1} never asserts valid")
+        end = ends[0]
+        instant = end + SETTLE_SECONDS
+        value = 0
+        for name in BITS:
+            value = 2 * value + (waveform.at(time, table[name], instant) > half)
+        overflow = waveform.at(time, table["v(overflow)"], instant) > half
+        results.append((value, overflow, end))
+    return results
+
+
+def power_uw(table, first_start, last_end, current):
+    time = table["time"]
+    window = (time >= first_start) & (time <= last_end)
+    if window.sum() < 2:
+        raise waveform.WaveformError("no samples over the conversions")
+    power = -table["v(vdd)"][window] * table[current][window]
+    energy = np.trapezoid(power, time[window])
+    return 1e6 * energy / (time[window][-1] - time[window][0])
+
+
+def staircase(results):
+    if len(results) != len(CONVERSIONS):
+        raise waveform.WaveformError(f"{len(results)} conversions, expected {len(CONVERSIONS)}")
+    code = {name: value for name, (value, _, _) in zip(CONVERSIONS, results)}
+    clipped = sum(1 for name, (value, overflow, _) in zip(CONVERSIONS, results)
+                  if name in ("0k", "4k") and (value in (0, 255) or overflow))
+    return {
+        "step_2k": code["2k"] - code["0p5k"],
+        "step_3k5": code["3k5k"] - code["0p5k"],
+        "code_0k": code["0k"],
+        "code_4k": code["4k"],
+        "clipped": clipped,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default="column.dat")
+    parser.add_argument("--current", default="i(vsupply)", help="column of the analog supply current")
+    arguments = parser.parse_args()
+    path = os.path.join(waveform.run_folder(), arguments.file)
+    table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", arguments.current] + BITS)
+    results = codes(table)
+    for name, (value, overflow, _) in zip(CONVERSIONS, results):
+        print(f"code_at_{name} = {value}" + ("  (overflow)" if overflow else ""))
+    for name, value in staircase(results).items():
+        waveform.emit(name, value)
+    first_start = waveform.crossings(table["time"], table["v(start)"], table["v(vdd)"].max() / 2, +1)[0]
+    waveform.emit("power_uw", power_uw(table, first_start, results[-1][2], arguments.current))
+
+
+if __name__ == "__main__":
+    waveform.main_guard(main)

@@ -1,0 +1,83 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read(path, columns=None, min_rows=2):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise WaveformError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read()
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: truncated (no final newline)")
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: unparsed line") from None
+    if len(rows) < min_rows:
+        raise WaveformError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite value")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(table[names[0]]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    for name in columns or []:
+        if name not in table:
+            raise WaveformError(f"{path}: no column {name} (has {' '.join(names)})")
+    return table
+
+
+def crossings(time, signal, level, direction):
+    """Times where signal crosses level, rising (+1) or falling (-1), linearly interpolated."""
+    above = signal > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def at(time, signal, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise WaveformError(f"time {instant:g} outside the record {time[0]:g}..{time[-1]:g}")
+    return float(np.interp(instant, time, signal))
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise WaveformError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def main_guard(function):
+    try:
+        function()
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
