@@ -21,17 +21,36 @@ SLOPE_LSB_PER_K = 256 * SLOPE_AMPS_PER_K / 1e-6
 DEINTEGRATION_CLOCKS = {"0k": 5, "4k": 249}
 
 
-def window(frequency, seconds):
-    """|1 - exp(-j 2 pi f T)|^2: the change of a voltage over T."""
-    return 4 * np.sin(np.pi * frequency * seconds) ** 2
+def charge_window(frequency, seconds):
+    """|H(f)|^2 of a current integrated into charge over T: (sin(pi f T) / (pi f))^2."""
+    return (np.sin(np.pi * frequency * seconds) / (np.pi * frequency)) ** 2
 
 
-def rms(frequency, density, weight=None):
-    """Root of the integral of density^2 * weight over frequency (density in units/sqrt(Hz))."""
-    power = np.asarray(density) ** 2
-    if weight is not None:
-        power = power * weight
-    return math.sqrt(np.trapezoid(power, frequency))
+def rms(frequency, density):
+    """Root of the integral of density^2 over frequency (density in units/sqrt(Hz))."""
+    return math.sqrt(np.trapezoid(np.asarray(density) ** 2, frequency))
+
+
+# the window oscillates with period 1/T; past 20/T only its mean, 1/(2 (pi f)^2), is kept
+WINDOW_PERIODS = 20
+
+
+def charge_rms(frequency, density, seconds):
+    """Charge in coulombs rms from a current density integrated over a window of T seconds."""
+    corner = WINDOW_PERIODS / seconds
+    low = frequency <= corner
+    fine = np.union1d(np.geomspace(frequency[0], corner, 4000), np.linspace(frequency[0], corner, 40000))
+    fine = fine[fine <= frequency[-1]]
+    log_density = np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(density, 1e-300)))
+    power = np.trapezoid(np.exp(2 * log_density) * charge_window(fine, seconds), fine)
+    high = frequency >= corner
+    if high.sum() > 1:
+        power += np.trapezoid(density[high] ** 2 / (2 * (np.pi * frequency[high]) ** 2), frequency[high])
+    return math.sqrt(power)
+
+
+def coulombs_to_mk(coulombs):
+    return 1000 * coulombs / LSB_COULOMB / SLOPE_LSB_PER_K
 
 
 def volts_to_mk(volts):
@@ -59,6 +78,8 @@ def run_deck(name, body, parameters, output=None):
     lines = [f"noise estimate {name}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
+    if not os.path.exists(body):
+        raise waveform.WaveformError(f"{body}: missing")
     with open(body) as handle:
         lines.append(handle.read())
     with open(deck, "w") as handle:
@@ -68,6 +89,10 @@ def run_deck(name, body, parameters, output=None):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
         raise waveform.WaveformError(f"ngspice failed on {name}: see {name}.log")
+    if output:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise waveform.WaveformError(f"{name} wrote no {output}")
+        os.replace(os.path.join(folder, output), os.path.join(folder, f"{name}.dat"))
     return result.stdout
 
 
@@ -86,22 +111,27 @@ def spectrum(path, columns):
     return frequency, table
 
 
-def main():
+def phase(name, state, columns):
     folder = waveform.run_folder()
+    parameters = {"state_integrate": int(state == "integrate"), "state_deintegrate": int(state == "deintegrate")}
+    run_deck(name, "bench/noise/frontend.sp", parameters, "frontend.dat")
+    return spectrum(os.path.join(folder, f"{name}.dat"), columns)
+
+
+def main():
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
-    run_deck("integrate", "bench/noise/frontend.sp", {"state_integrate": 1, "state_deintegrate": 0}, "frontend.dat")
-    frequency, table = spectrum(os.path.join(folder, "frontend.dat"), ["capacitor", "bolometers"])
-    weight = window(frequency, INTEGRATION_SECONDS)
-    integration_total = volts_to_mk(rms(frequency, table["capacitor"], weight))
-    bolometer_mk = volts_to_mk(rms(frequency, table["bolometers"], weight))
-    front_end_mk = math.sqrt(max(integration_total ** 2 - bolometer_mk ** 2, 0.0))
+    frequency, table = phase("integrate", "integrate", ["input", "bolometers"])
+    integration_mk = coulombs_to_mk(charge_rms(frequency, table["input"], INTEGRATION_SECONDS))
+    bolometer_mk = coulombs_to_mk(charge_rms(frequency, table["bolometers"], INTEGRATION_SECONDS))
+    front_end_mk = math.sqrt(max(integration_mk ** 2 - bolometer_mk ** 2, 0.0))
 
-    run_deck("deintegrate", "bench/noise/frontend.sp", {"state_integrate": 0, "state_deintegrate": 1}, "frontend.dat")
-    frequency, table = spectrum(os.path.join(folder, "frontend.dat"), ["capacitor", "summing"])
-    mirror = {corner: volts_to_mk(rms(frequency, table["capacitor"], window(frequency, clocks * CLOCK_SECONDS)))
+    frequency, table = phase("deintegrate", "deintegrate", ["mirror"])
+    mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
               for corner, clocks in DEINTEGRATION_CLOCKS.items()}
-    sampling_mk = volts_to_mk(rms(frequency, table["summing"]))
+
+    frequency, table = phase("hold", "hold", ["output"])
+    sampling_mk = volts_to_mk(rms(frequency, table["output"]))
 
     output = run_deck("comparator", "bench/noise/comparator.sp", {})
     comparator_mk = volts_to_mk(1e-6 * printed(output, "comparator_noise_uv"))

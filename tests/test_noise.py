@@ -3,29 +3,37 @@ import pytest
 
 from sigil_ramp import noise
 
-FREQUENCY = np.logspace(0, 10, 20001)
-
-
-def capacitor_density(current_density):
-    """Voltage density on the integration capacitor from a white current density into it."""
-    return current_density / (2 * np.pi * FREQUENCY * noise.CAPACITANCE)
+# a .noise sweep from 1 Hz with 20 points a decade
+FREQUENCY = np.logspace(0, 9, 181)
 
 
 def test_bolometer_pair_reads_2p17_mk():
     # 4kT/R of two 50 kOhm bolometers at 300 K gives 0.455 nA rms over 1.6 us
-    current_density = np.sqrt(4 * noise.BOLTZMANN * 300 * 2 / 50e3)
-    mean_current = current_density / np.sqrt(2 * noise.INTEGRATION_SECONDS)
-    assert mean_current == pytest.approx(0.455e-9, rel=0.01)
-    volts = noise.rms(FREQUENCY, capacitor_density(current_density), noise.window(FREQUENCY, noise.INTEGRATION_SECONDS))
-    assert noise.volts_to_mk(volts) == pytest.approx(2.17, abs=0.02)
-    assert noise.amps_to_mk(mean_current) == pytest.approx(2.17, abs=0.02)
+    density = np.full_like(FREQUENCY, np.sqrt(4 * noise.BOLTZMANN * 300 * 2 / 50e3))
+    coulombs = noise.charge_rms(FREQUENCY, density, noise.INTEGRATION_SECONDS)
+    assert coulombs / noise.INTEGRATION_SECONDS == pytest.approx(0.455e-9, rel=0.01)
+    assert noise.coulombs_to_mk(coulombs) == pytest.approx(2.17, abs=0.02)
+    assert noise.amps_to_mk(coulombs / noise.INTEGRATION_SECONDS) == pytest.approx(2.17, abs=0.02)
 
 
 def test_longer_window_collects_more():
-    density = capacitor_density(1e-12)
-    short = noise.rms(FREQUENCY, density, noise.window(FREQUENCY, 5 * noise.CLOCK_SECONDS))
-    long = noise.rms(FREQUENCY, density, noise.window(FREQUENCY, 249 * noise.CLOCK_SECONDS))
+    density = np.full_like(FREQUENCY, 1e-12)
+    short = noise.charge_rms(FREQUENCY, density, 5 * noise.CLOCK_SECONDS)
+    long = noise.charge_rms(FREQUENCY, density, 249 * noise.CLOCK_SECONDS)
     assert long / short == pytest.approx(np.sqrt(249 / 5), rel=0.02)
+
+
+def test_flicker_current_grows_with_window():
+    # 1/f current: the charge grows faster than the square root of T
+    density = 1e-12 / np.sqrt(FREQUENCY)
+    short = noise.charge_rms(FREQUENCY, density, 1e-6)
+    long = noise.charge_rms(FREQUENCY, density, 4e-6)
+    assert long / short > 2.05
+
+
+def test_white_voltage_sample():
+    density = np.full_like(FREQUENCY, 1e-6 / np.sqrt(FREQUENCY[-1] - FREQUENCY[0]))
+    assert noise.rms(FREQUENCY, density) == pytest.approx(1e-6, rel=1e-6)
 
 
 def test_one_lsb_reads_18p6_mk():

@@ -15,9 +15,15 @@ cirefsource iref 0 1p
 
 xbias vdd 0 nbias ncas pbias pcas bias
 xota vdd 0 vcm sense out nbias ncas pbias pcas ota
-xintegrator vdd 0 out sum in vcm sense reset integrate integrator
-xmirror vdd 0 iref sum vcm deintegrate ncas mirror
+xintegrator vdd 0 out sum integrator_in vcm sense reset integrate integrator
+xmirror vdd 0 iref mirror_sum vcm deintegrate ncas mirror
 ccomparator out 0 50f
+
+* zero-volt senses give the currents into the integrator and into the mirror as voltages, 1 V per A
+vinput in integrator_in 0
+hinput input_current 0 vinput 1
+vmirror sum mirror_sum 0
+hmirror mirror_current 0 vmirror 1
 
 vreset reset 0 0
 vintegrate integrate 0 {state_integrate*vdd}
@@ -28,13 +34,15 @@ lhold out sum 1e12
 
 .control
 set num_threads=1
-noise v(out,sum) vdet dec 20 1 1e9 1
-noise v(sum,vcm) vdet dec 20 1 1e9
+noise v(input_current) vdet dec 20 1 1e9 1
+noise v(mirror_current) vdet dec 20 1 1e9
+noise v(out,vcm) vdet dec 20 1 1e9
 setplot noise1
-let capacitor = onoise_spectrum
+let input = onoise_spectrum
 let bolometers = sqrt(onoise_rdet^2 + onoise_rref^2)
-let summing = noise3.onoise_spectrum
+let mirror = noise3.onoise_spectrum
+let output = noise5.onoise_spectrum
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat capacitor bolometers summing
+wrdata frontend.dat input bolometers mirror output
 .endc
