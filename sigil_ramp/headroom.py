@@ -7,6 +7,8 @@ from . import waveform
 
 LSB_COULOMB = 6.25e-15
 INTEGRATION_SECONDS = 32 / 20e6
+# the held reset level is read this long before the first edge, clear of its switch glitch
+GUARD_SECONDS = 2e-9
 
 
 def phase_edges(table):
@@ -33,16 +35,17 @@ def charge_error(table, integration=INTEGRATION_SECONDS):
     """Charge error in percent and reset residue in LSB from one reset, integrate, reset record."""
     time = table["time"]
     reset_end, rise, fall, second_reset_end = phase_edges(table)
+    held = min(reset_end, rise) - GUARD_SECONDS
     capacitor = table["v(out)"] - table["v(sum)"]
-    capacitance = waveform.at(time, table["cbench"], rise)
+    capacitance = waveform.at(time, table["cbench"], held)
     if capacitance <= 0:
         raise waveform.WaveformError("bench capacitor value is not positive")
-    swing = waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, rise)
-    reference = integration * waveform.at(time, table["ipair"], reset_end)
+    swing = waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, held)
+    reference = integration * waveform.at(time, table["ipair"], held)
     if reference == 0:
         raise waveform.WaveformError("reference charge is zero")
     error_pct = 100 * abs(1 - capacitance * abs(swing) / abs(reference))
-    residue = capacitance * abs(waveform.at(time, capacitor, second_reset_end) - waveform.at(time, capacitor, reset_end))
+    residue = capacitance * abs(waveform.at(time, capacitor, second_reset_end - GUARD_SECONDS) - waveform.at(time, capacitor, held))
     return error_pct, residue / LSB_COULOMB
 
 

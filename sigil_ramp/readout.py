@@ -62,13 +62,14 @@ def staircase(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="column.dat")
-    parser.add_argument("--current", default="i(vsupply)", help="column of the analog supply current")
+    parser.add_argument("--current", default="i(vdd_source)", help="column of the analog supply current")
     arguments = parser.parse_args()
     path = os.path.join(waveform.run_folder(), arguments.file)
     table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", arguments.current] + BITS)
     results = codes(table)
     for name, (value, overflow, _) in zip(CONVERSIONS, results):
-        print(f"code_at_{name} = {value}" + ("  (overflow)" if overflow else ""))
+        print(f"conversion_{name} = {value}")
+        print(f"overflow_{name} = {int(overflow)}")
     for name, value in staircase(results).items():
         waveform.emit(name, value)
     first_start = waveform.crossings(table["time"], table["v(start)"], table["v(vdd)"].max() / 2, +1)[0]
