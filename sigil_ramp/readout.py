@@ -5,7 +5,7 @@ import numpy as np
 
 from . import waveform
 
-CONVERSIONS = ("0p5k", "2k", "3k5k", "0k", "4k")
+CONVERSIONS = ("0p5k", "2k", "3k5", "0k", "4k")
 BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
@@ -52,7 +52,7 @@ def staircase(results):
                   if name in ("0k", "4k") and (value in (0, 255) or overflow))
     return {
         "step_2k": code["2k"] - code["0p5k"],
-        "step_3k5": code["3k5k"] - code["0p5k"],
+        "step_3k5": code["3k5"] - code["0p5k"],
         "code_0k": code["0k"],
         "code_4k": code["4k"],
         "clipped": clipped,

@@ -1,0 +1,113 @@
+headroom, 1.2 uA integrated for 32 clocks then reset, with the ota gain against output level
+.include $ROOT/design/bias.spice
+.include $ROOT/design/ota.spice
+.include $ROOT/design/integrator.spice
+.include $ROOT/design/mirror.spice
+.include $ROOT/design/comparator.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param tclk=50n
+.param gain_level_mv=700
+
+* supplies
+* vdd_logic feeds the control buffers, so they stay out of the column's supply
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+xbias vdd 0 nbias ncas pbias pcas bias
+
+* vcm and the bolometer biases through 10 ohm with decoupling
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 10
+cvcm vcm 0 1n
+vdetector detector_source 0 1.25
+rdetector detector_source detector_bias 10
+cdetector detector_bias 0 1n
+vreference reference_source 0 0.55
+rreference reference_source reference_bias 10
+creference reference_bias 0 1n
+
+* bolometer pair at 4.88 K, 1.2 uA net, and the column line
+rbolometer detector_bias in {50k * (1 - 0.03 * 4.88)}
+rskim in reference_bias 50k
+cline in 0 2p
+
+* mirror idle on sum, its output steered to vcm
+iref vdd iref 1u
+rref iref 0 1g
+vdeintegrate deintegrate 0 0
+
+* 8 clocks reset, 32 clocks integrate, 8 clocks reset, through the logic's output buffers
+vreset_pulse reset_pulse 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+1n} 0 {40*tclk} 0 {40*tclk+1n} {vdd} {48*tclk} {vdd} {48*tclk+1n} 0)
+vintegrate_pulse integrate_pulse 0 pwl(0 0 {8*tclk} 0 {8*tclk+1n} {vdd} {40*tclk} {vdd} {40*tclk+1n} 0)
+xbuffer_reset reset_pulse 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
+xbuffer_integrate integrate_pulse 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
+vclk clk 0 {vdd}
+
+xota vdd 0 vcm sense out nbias ncas pbias pcas ota
+xintegrator vdd 0 out sum in vcm sense reset integrate integrator
+xmirror vdd 0 iref sum vcm deintegrate ncas mirror
+xcomparator vdd 0 out vcm clk comp nbias pbias comparator
+
+* wire loads as in the column
+cwout out 0 8f
+cwsum sum 0 4f
+cwsense sense 0 3f
+cwin in 0 3f
+cwreset reset 0 3f
+cwintegrate integrate 0 3f
+
+* bench copy of the integration capacitor, biased across the middle of the swing
+xcbench cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+vcbench_top cbench_top 0 dc 0.7 ac 1
+vcbench_bottom cbench_bottom 0 0.9
+
+* ota copy for gain against output level: a dc servo through a large inductor sets the level
+xgain vdd 0 gain_inp gain_inn gain_out nbias ncas pbias pcas ota
+cgain_load gain_out 0 1p
+vgain_ac vcm gain_inp dc 0 ac 1
+egain_level gain_servo vcm gain_out gain_set 1
+vgain_set gain_set 0 {gain_level_mv/1000}
+lgain_servo gain_servo gain_inn 1e9
+cgain_servo gain_inn 0 1e3
+
+.control
+set num_threads=1
+
+* ota gain against output level, at 1 mHz where the servo is open
+let gain_min = 1000
+foreach level_mv 400 450 500 550 600 650 700 750 800 850 900 950 1000
+  alterparam gain_level_mv = $level_mv
+  reset
+  ac lin 1 1e-3 1e-3
+  let gain = db(v(gain_out)/(v(gain_inp)-v(gain_inn)))
+  echo "ota_gain_db_at_{$level_mv}mv = $&gain"
+  set gain_plot = $curplot
+  setplot const
+  if $level_mv > 440
+    let gain_now = {$gain_plot}.gain
+    if gain_now < gain_min
+      let gain_min = gain_now
+    end
+  end
+end
+echo "ota_gain_db_min = $&gain_min"
+
+* bench copy of the capacitor at this corner
+alterparam gain_level_mv = 700
+reset
+ac lin 1 1e6 1e6
+let capacitance = imag(-i(vcbench_top))/(2*pi*1e6)
+set capacitor_plot = $curplot
+let capacitance_pf = capacitance*1e12
+echo "cbench_pf = $&capacitance_pf"
+
+* 8 clocks reset, 32 clocks integrate, 8 clocks reset
+save out sum integrate reset detector_bias reference_bias
+tran 0.1n 2.45u
+let ipair = (v(detector_bias) - v(sum))/(50k*(1 - 0.03*4.88)) - (v(sum) - v(reference_bias))/50k
+let cbench = 0*time + {$capacitor_plot}.capacitance
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.dat v(out) v(sum) v(integrate) v(reset) ipair cbench
+.endc
+.end

@@ -1,0 +1,144 @@
+ota loop gain in the reset, integrate and de-integrate states, injection between ota out and integrator out
+.include $ROOT/design/bias.spice
+.include $ROOT/design/ota.spice
+.include $ROOT/design/integrator.spice
+.include $ROOT/design/mirror.spice
+.include $ROOT/design/comparator.spice
+
+.param reset_level=1 integrate_level=0 deintegrate_level=0 shift=0
+.param inject_voltage=1 inject_current=0
+
+vdd vdd 0 {vdd}
+xbias vdd 0 nbias ncas pbias pcas bias
+
+* vcm and the bolometer biases through 50 ohm with decoupling
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 50
+cvcm vcm 0 1n
+vdetector detector_source 0 1.25
+rdetector detector_source detector_bias 50
+cdetector detector_bias 0 1n
+vreference reference_source 0 0.55
+rreference reference_source reference_bias 50
+creference reference_bias 0 1n
+
+* bolometer pair at 4.88 K and the column line
+rbolometer detector_bias in {50k * (1 - 0.03 * 4.88)}
+rskim in reference_bias 50k
+cline in 0 2p
+
+* reference current for the mirror
+iref vdd iref 1u
+rref iref 0 1g
+
+* controls held by gate outputs
+vreset reset_source 0 {reset_level * vdd}
+rreset reset_source reset 500
+vintegrate integrate_source 0 {integrate_level * vdd}
+rintegrate integrate_source integrate 500
+vdeintegrate deintegrate_source 0 {deintegrate_level * vdd}
+rdeintegrate deintegrate_source deintegrate 500
+vclk clk 0 {vdd}
+
+xota vdd 0 vcm sense ota_out nbias ncas pbias pcas ota
+xintegrator vdd 0 out sum in vcm sense reset integrate integrator
+xmirror vdd 0 iref sum vcm deintegrate ncas mirror
+xcomparator vdd 0 out vcm clk comp nbias pbias comparator
+
+* wire loads as in the column
+cwout out 0 8f
+cwsum sum 0 4f
+cwsense sense 0 3f
+cwin in 0 3f
+
+* holds out at sum - shift at dc, open at every frequency of interest
+vshift sum shift_node {shift}
+lhold shift_node out 1e6
+
+* injection for the two tian runs
+vinject ota_out out dc 0 ac {inject_voltage}
+iinject 0 ota_out dc 0 ac {inject_current}
+
+.control
+set num_threads=1
+save ota_out out sum i(vinject)
+
+* reset
+alterparam reset_level=1
+alterparam integrate_level=0
+alterparam deintegrate_level=0
+alterparam shift=0
+alterparam inject_voltage=1
+alterparam inject_current=0
+reset
+ac dec 40 1e3 1e9
+let vx_reset_v = v(ota_out)
+let ix_reset_v = i(vinject)
+set voltage_run = $curplot
+alterparam inject_voltage=0
+alterparam inject_current=1
+reset
+ac dec 40 1e3 1e9
+let loop_reset = -1/(1-1/(2*({$voltage_run}.ix_reset_v*v(ota_out) - {$voltage_run}.vx_reset_v*i(vinject)) + {$voltage_run}.vx_reset_v + i(vinject)))
+let loop_reset_db = db(loop_reset)
+let loop_reset_deg = 180/pi*cph(loop_reset)
+meas ac crossing_reset when loop_reset_db=0 fall=1
+meas ac phase_reset find loop_reset_deg when loop_reset_db=0 fall=1
+let margin_reset = 180 + phase_reset
+let unity_reset = crossing_reset / 1e6
+echo "phase_margin_deg = $&margin_reset"
+echo "unity_gain_mhz = $&unity_reset"
+
+* integrate, out held 0.25 V below sum
+alterparam reset_level=0
+alterparam integrate_level=1
+alterparam deintegrate_level=0
+alterparam shift=0.25
+alterparam inject_voltage=1
+alterparam inject_current=0
+reset
+ac dec 40 1e3 1e9
+let vx_integrate_v = v(ota_out)
+let ix_integrate_v = i(vinject)
+set voltage_run = $curplot
+alterparam inject_voltage=0
+alterparam inject_current=1
+reset
+ac dec 40 1e3 1e9
+let loop_integrate = -1/(1-1/(2*({$voltage_run}.ix_integrate_v*v(ota_out) - {$voltage_run}.vx_integrate_v*i(vinject)) + {$voltage_run}.vx_integrate_v + i(vinject)))
+let loop_integrate_db = db(loop_integrate)
+let loop_integrate_deg = 180/pi*cph(loop_integrate)
+meas ac crossing_integrate when loop_integrate_db=0 fall=1
+meas ac phase_integrate find loop_integrate_deg when loop_integrate_db=0 fall=1
+let margin_integrate = 180 + phase_integrate
+let unity_integrate = crossing_integrate / 1e6
+echo "phase_margin_deg = $&margin_integrate"
+echo "unity_gain_mhz = $&unity_integrate"
+
+* de-integrate, mirror on sum, out held 0.25 V below sum
+alterparam reset_level=0
+alterparam integrate_level=0
+alterparam deintegrate_level=1
+alterparam shift=0.25
+alterparam inject_voltage=1
+alterparam inject_current=0
+reset
+ac dec 40 1e3 1e9
+let vx_deintegrate_v = v(ota_out)
+let ix_deintegrate_v = i(vinject)
+set voltage_run = $curplot
+alterparam inject_voltage=0
+alterparam inject_current=1
+reset
+ac dec 40 1e3 1e9
+let loop_deintegrate = -1/(1-1/(2*({$voltage_run}.ix_deintegrate_v*v(ota_out) - {$voltage_run}.vx_deintegrate_v*i(vinject)) + {$voltage_run}.vx_deintegrate_v + i(vinject)))
+let loop_deintegrate_db = db(loop_deintegrate)
+let loop_deintegrate_deg = 180/pi*cph(loop_deintegrate)
+meas ac crossing_deintegrate when loop_deintegrate_db=0 fall=1
+meas ac phase_deintegrate find loop_deintegrate_deg when loop_deintegrate_db=0 fall=1
+let margin_deintegrate = 180 + phase_deintegrate
+let unity_deintegrate = crossing_deintegrate / 1e6
+echo "phase_margin_deg = $&margin_deintegrate"
+echo "unity_gain_mhz = $&unity_deintegrate"
+.endc
+.end

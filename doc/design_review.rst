@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+through it and reported only faults they could show. A second reading of the plan and the specification
+added three cases (R2-1 to R2-3); nothing was simulated for that reading. Each finding is listed with its
+failing case, its severity, the fix and the run that covers it. A row marked open names what will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - A transmission gate passing 0.9 V at ss, 1.62 V, -40 C has 0.72 V of NMOS drive against a threshold
+       near 0.9 V. A 15 um steering gate in the current path is about 330 ohm, a 1.4 % loss through the
+       pair's 43 uS, against 0.5 % for headroom. A 100 um gate leaks about 1 nA at 125 C.
+     - Blocks headroom and the 3.5 K staircase at ss_cold.
+     - The OTA senses the junction through current-free sense gates, so the steering gate is inside the loop.
+       Gates passing 0.9 V are lvt, the PMOS n-well on vcm. The reset gate gives six time constants in 8 clocks
+       at ss, 1.62 V, -40 C.
+     - bench/crossing/switch_ron.sp at ss, 1.62 V, -40 C and 125 C, recorded in doc/crossings.md (reset 6.8 kOhm, steering 0.99 kOhm, sense 1.5 kOhm at -40 C). headroom at ss_cold, -40 C and 125 C, with reset_residue_lsb. ota_loop in all three states.
+     - done; headroom itself is open
+   * - DR-2
+     - The headroom figure 1 - C dV / Q reads 200 % because dV is negative. Mended, it is still signed, and
+       0.1 mV of OTA offset moves the pair current by 0.36 %, so a good integrator can read negative.
+     - Blocks headroom.
+     - The magnitude is printed, and the reference charge is taken from the pair current at the level that
+       V(sum) held at the end of reset. The window term is in the headroom budget.
+     - tests/test_headroom.py: records 0.3 % short and over, either offset sign and either ramp direction, all
+       read 0.3 %. headroom at ss_cold, -40 C and 125 C.
+     - done
+   * - DR-3
+     - With no pedestal, 0 K gives code 1. An offset of -0.5 LSB clips the bottom of the span, and INL over
+       0 to 4 K reads about 2 LSB.
+     - Blocks inl.
+     - A 4 LSB pedestal from a comparator threshold 5 mV above vcm. The model clips at 0 and 255.
+     - column prints code_0k and code_4k at every corner, and the row span_unclipped fails a clipped end.
+       The INL test on a clipped transfer comes with the model.
+     - built; span_unclipped is open at ff_hot, the INL test is not built
+   * - DR-4
+     - The kit's nfet bins end at L = 20.2 um. A single 125 nA unit mismatches by 1.2 % at 27 C and 1.5 % at
+       -40 C, so the ratio misses the 0.8 % row.
+     - Blocks gain_mismatch.
+     - Each unit is a series stack of three W = 1 um, L = 20 um devices, one cell of a 3x3 array.
+     - mirror with 30 samples at tt, ss_cold and ff_hot on the schematic. After extraction, once drawn.
+     - done on the schematic; extraction not built
+   * - DR-5
+     - The model bench compared absolute 2 K codes, which spends up to 1.9 LSB of the 2 LSB allowance on
+       charge injection, the threshold, the late count and quantization.
+     - Eats a margin.
+     - The model's 2 K step is compared with the transistors' step from conversions at 0.5 and 2 K.
+     - The model bench and the test of its agreement routine.
+     - open, comes with the model
+   * - DR-6
+     - The logic in d_cosim draws no supply current, so power_uw reads about 106 uW while the column with
+       logic draws about 136 uW.
+     - Misreports a row.
+     - A stretch row prints the flow's logic power, and the locked goal holds the sum to 180 uW.
+     - The flow bench and the goal column_power_uw.
+     - open, comes with the flow
+   * - DR-7
+     - The noise table used the 2 K slope. At the 0 K slope the sum is 6.1 mK, and the OTA's low-frequency
+       noise depended on an unstated lower limit.
+     - Eats a margin.
+     - Every term is referred at 0 K (the mirror also at its 4 K de-integration time), the comparator with its
+       latch is held to 0.25 mV, and .noise starts at 1 Hz.
+     - tests/test_noise.py (0.455 nA rms reads 2.17 mK). The noise bench prints each contribution.
+     - done
+   * - DR-8
+     - The offset budget counted only the input pair. At 1.62 V the folding sources and sinks add 1.0 to
+       1.4 mV, or 0.30 to 0.37 K against the 0.2 K stretch row.
+     - Eats a margin.
+     - Every OTA device is budgeted by (gm_i/gm_1)^2 sigma_i^2 under 0.95 mV, with long-L sources and sinks.
+     - offset with 30 samples at every corner.
+     - done (0.145 K at tt)
+   * - DR-9
+     - The ss corner with the low capacitor swings the output to 0.466 V at 1.2 uA, below the plan's 0.50 V
+       floor, and the bias currents spread from 0.5 to 2 times typical. Ideal bias sources would hide that.
+     - Eats a margin.
+     - An OTA floor of 0.45 V with 72 dB at every corner, with the bias block in every deck.
+     - headroom prints the OTA gain from 0.40 V to 1.0 V, and the row ota_gain holds 72 dB at every corner.
+       The low-capacitor crossing is a recorded run outside CI.
+     - done at the corners; the crossing is not run
+   * - R2-1
+     - A single-stage OTA must carry the integrated current in its input pair, so the junction moves by I/gm.
+       With 40 uS on the junction and gm near 0.45 mS the gain is 8 % low and the 3.5 K step reads about 168.
+     - Blocks headroom and both staircase rows.
+     - A common-source output stage after the folded cascode, compensated by a series RC from its gate to
+       ground rather than a Miller capacitor, so the input error decays early in integration.
+     - headroom (charge error) and the column staircase.
+     - fixed; headroom still open for other terms
+   * - R2-2
+     - Columns with an offset near the 0.2 K stretch limit (10.8 LSB sigma) clip one end of the span, since
+       the pedestal leaves about 5 LSB at each end. Downstream subtraction cannot restore a clipped code.
+     - Loses codes at the span ends on a share of columns.
+     - The column bench now fails a clipped 0 K or 4 K conversion (row span_unclipped). A wider count with a
+       larger pedestal and a stored per-column offset is an architecture change, held open.
+     - column at every corner, offset with 30 samples.
+     - open, listed
+   * - R2-3
+     - The noise bench ran .noise only on the front end and the preamplifier, while the limit includes the
+       comparator. 1 mV of latch noise behind a gain of 4 adds 3.7 mK unseen.
+     - Misreports a row.
+     - The comparator's noise deck estimates the latch's input noise at its decision bias and refers it through
+       the simulated preamplifier gain. noise_mk includes it and latch_mk is printed.
+     - noise at tt.
+     - fixed
