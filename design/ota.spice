@@ -62,7 +62,10 @@ xcasa mirr pcas folda vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 p
 xcasb first pcas foldb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror load, long l for offset; its output side sits at the output stage vgs, too low for a cascode
-xsnka mirr mirr vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; narrow, keeps the mirror pole near 75 mhz
+* the resistor drops the diode side's drain to the output stage's gate level, which removes the
+* systematic offset; its drop follows the branch current, and so does that level over the corners
+xlevel mirr shifted vss sky130_fd_pr__res_high_po w=0.35 l=99 ; about 100 k, narrow for little node capacitance
+xsnka shifted mirr vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; narrow, low gm for noise, mirror pole near 75 mhz
 xsnkb first mirr vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output stage, sinks the integrated current
@@ -75,6 +78,6 @@ xload4 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 xload5 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * compensation to ground rather than a miller capacitor, which would hold an input error of cc dvout/dt / gm1 through the whole ramp
-xrz first comp vss sky130_fd_pr__res_high_po w=0.69 l=42 ; zero near 1.9 mhz with cc
-xcc comp vss sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; 4.2 pf, least for 60 deg at ff_hot
+xrz first comp vss sky130_fd_pr__res_high_po w=0.69 l=42 ; zero near 1.7 mhz with cc
+xcc comp vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49 ; 4.8 pf, least for 60 deg at ff_hot
 .ends

@@ -42,7 +42,7 @@ failing case, its severity, the fix and the run that covers it. A row marked ope
      - A 4 LSB pedestal from a comparator threshold 5 mV above vcm. The model clips at 0 and 255.
      - column prints code_0k and code_4k at every corner, and the row span_unclipped fails a clipped end.
        The INL test on a clipped transfer comes with the model.
-     - built; span_unclipped is open at ff_hot, the INL test is not built
+     - built; the INL test is not built
    * - DR-4
      - The kit's nfet bins end at L = 20.2 um. A single 125 nA unit mismatches by 1.2 % at 27 C and 1.5 % at
        -40 C, so the ratio misses the 0.8 % row.
@@ -78,7 +78,7 @@ failing case, its severity, the fix and the run that covers it. A row marked ope
      - Eats a margin.
      - Every OTA device is budgeted by (gm_i/gm_1)^2 sigma_i^2 under 0.95 mV, with long-L sources and sinks.
      - offset with 30 samples at every corner.
-     - done (0.145 K at tt)
+     - done (0.162 K at tt)
    * - DR-9
      - The ss corner with the low capacitor swings the output to 0.466 V at 1.2 uA, below the plan's 0.50 V
        floor, and the bias currents spread from 0.5 to 2 times typical. Ideal bias sources would hide that.
@@ -99,10 +99,11 @@ failing case, its severity, the fix and the run that covers it. A row marked ope
      - Columns with an offset near the 0.2 K stretch limit (10.8 LSB sigma) clip one end of the span, since
        the pedestal leaves about 5 LSB at each end. Downstream subtraction cannot restore a clipped code.
      - Loses codes at the span ends on a share of columns.
-     - The column bench now fails a clipped 0 K or 4 K conversion (row span_unclipped). A wider count with a
-       larger pedestal and a stored per-column offset is an architecture change, held open.
+     - The column bench fails a clipped 0 K or 4 K conversion (row span_unclipped). The OTA's systematic offset,
+       which had raised the pedestal to 13 LSB at ff_hot, is removed. A wider count with a larger pedestal and a
+       stored per-column offset is an architecture change, held open.
      - column at every corner, offset with 30 samples.
-     - open, listed
+     - open for columns with offset, listed as span_margin
    * - R2-3
      - The noise bench ran .noise only on the front end and the preamplifier, while the limit includes the
        comparator. 1 mV of latch noise behind a gain of 4 adds 3.7 mK unseen.

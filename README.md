@@ -26,23 +26,23 @@ Every figure below is from the schematic netlists of the five blocks (no layout 
 `signoff run signoff/column.toml` in the run named in the last column. A row marked open stands in
 signoff/pending with its reason.
 
-Run: `signoff run signoff/column.toml` of 2026-12-22 on the design as committed with this table, schematic
-netlists of all five blocks, verdict SIGNOFF OPEN.
+Run: `signoff run signoff/column.toml` of 2026-12-22 on the design as committed with this table (run full3),
+schematic netlists of all five blocks, verdict SIGNOFF OPEN.
 
 | Row | Limit | Figure | Bench, corners | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 86 | column, tt | met |
 | staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 182, 182, 182 | column, tt, ss_cold, ff_hot | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 182, 181, 182 | column, tt, ss_cold, ff_hot | met |
 | power | at most 180 uW | 86.5 uW (analog only) | column, tt | met; the logic's share is open |
 | gain_mismatch | sigma/mean at most 0.8 % | 0.336 %, 0.385 %, 0.288 % | mirror, 30 samples, tt, ss_cold, ff_hot | met |
-| headroom | at most 0.5 % | 0.351 % at -40 C, 0.949 % at 125 C | headroom, ss_cold | open, missed at 125 C |
-| noise | at most 8 mK | 7.79 mK (estimate from .noise) | noise, tt | met |
-| offset (stretch) | sigma at most 0.2 K | 0.145 K | offset, 30 samples, tt | met |
-| ota_stability | at least 60 deg | 60.0 to 64.9 deg | ota_loop, three states, tt, ss_cold, ff_hot | met, least in reset at ff_hot |
+| headroom | at most 0.5 % | 0.451 % at -40 C, 1.08 % at 125 C | headroom, ss_cold | open, missed at 125 C |
+| noise | at most 8 mK | 7.74 mK (estimate from .noise) | noise, tt | met |
+| offset (stretch) | sigma at most 0.2 K | 0.162 K | offset, 30 samples, tt | met |
+| ota_stability | at least 60 deg | 60.9 to 66.4 deg | ota_loop, three states, tt, ss_cold, ff_hot | met, least in reset at ff_hot |
 | bias_startup | at most 10 us | 0.061, 0.17, 0 us | startup, tt, ss_cold, ff_hot | met |
 | ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.4 dB | headroom, tt, ss_cold, ff_hot | met |
-| span_unclipped (project) | no clipped end | 0, 0, 1 | column, tt, ss_cold, ff_hot | open, 4 K reaches 255 at ff_hot |
+| span_unclipped (project) | no clipped end | 0, 0, 0 | column, tt, ss_cold, ff_hot | met |
 | inl, model_agreement | 1 LSB, 2 LSB | | model | not built |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | logic, flow | not built |
 | column_power_uw (goal) | at most 180 uW | | column and flow | not built |
@@ -51,18 +51,17 @@ The same run gives these codes, with power over whole conversions.
 
 | Corner | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
 |---|---|---|---|---|---|---|
-| tt | 37 | 124 | 219 | 10 | 253 | 86.5 uW |
-| ss_cold | 36 | 123 | 218 | 9 | 252 | 55.0 uW |
-| ff_hot | 40 | 127 | 222 | 13 | 255, overflow | 143.7 uW |
+| tt | 35 | 121 | 217 | 8 | 251 | 86.5 uW |
+| ss_cold | 35 | 121 | 216 | 8 | 250 | 55.0 uW |
+| ff_hot | 35 | 121 | 217 | 8 | 250 | 143.8 uW |
 
-The pedestal reads 9 to 13 LSB against the planned 5, from the OTA's systematic offset, switch charge and
-the comparator threshold's spread over temperature (4.3 to 6.9 mV), which leaves no room at the top of the
-span at ff_hot. The noise estimate at tt is made of the bolometer pair (2.16 mK), the OTA and switches during
-integration (4.78 mK), the output sampled at the decision (5.49 mK), the comparator with its latch (1.29 mK,
-the latch alone 0.84 mK), the mirror over the 4 K de-integration (1.10 mK) and the reset kT/C (0.43 mK).
-
-The phase margin at ff_hot in reset (60.04 deg) and the noise estimate (7.79 mK) meet their rows with little
-margin.
+The pedestal reads 8 LSB against the planned 5, from the comparator's lag behind the ramp, switch charge and the
+residual OTA offset, which were not separated further. It leaves 5 LSB of room above the 4 K code. With the
+offset sigma of 0.162 K (8.7 LSB) a share of columns would
+clip one end of the span, which stays open in signoff/pending. The noise estimate at tt is made of the
+bolometer pair (2.16 mK), the OTA and switches during integration (4.75 mK), the output sampled at the
+decision (5.45 mK), the comparator with its latch (1.29 mK, the latch alone 0.84 mK), the mirror over the 4 K
+de-integration (1.10 mK) and the reset kT/C (0.43 mK).
 
 ## Blocks
 
