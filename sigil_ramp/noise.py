@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -38,7 +37,6 @@ WINDOW_PERIODS = 20
 def charge_rms(frequency, density, seconds):
     """Charge in coulombs rms from a current density integrated over a window of T seconds."""
     corner = WINDOW_PERIODS / seconds
-    low = frequency <= corner
     fine = np.union1d(np.geomspace(frequency[0], corner, 4000), np.linspace(frequency[0], corner, 40000))
     fine = fine[fine <= frequency[-1]]
     log_density = np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(density, 1e-300)))
@@ -55,10 +53,6 @@ def coulombs_to_mk(coulombs):
 
 def volts_to_mk(volts):
     return 1000 * volts / LSB_VOLTS / SLOPE_LSB_PER_K
-
-
-def amps_to_mk(amps):
-    return 1000 * amps / SLOPE_AMPS_PER_K
 
 
 def ktc_mk(kelvin):

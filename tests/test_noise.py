@@ -13,7 +13,6 @@ def test_bolometer_pair_reads_2p17_mk():
     coulombs = noise.charge_rms(FREQUENCY, density, noise.INTEGRATION_SECONDS)
     assert coulombs / noise.INTEGRATION_SECONDS == pytest.approx(0.455e-9, rel=0.01)
     assert noise.coulombs_to_mk(coulombs) == pytest.approx(2.17, abs=0.02)
-    assert noise.amps_to_mk(coulombs / noise.INTEGRATION_SECONDS) == pytest.approx(2.17, abs=0.02)
 
 
 def test_longer_window_collects_more():
