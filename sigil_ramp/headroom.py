@@ -1,7 +1,6 @@
 import argparse
 import os
 
-
 from . import waveform
 
 LSB_COULOMB = 6.25e-15
