@@ -105,26 +105,25 @@ def spectrum(path, columns):
     return frequency, table
 
 
-def phase(name, state, columns):
-    folder = waveform.run_folder()
+def phase(state, columns):
     parameters = {"state_integrate": int(state == "integrate"), "state_deintegrate": int(state == "deintegrate")}
-    run_deck(name, "bench/noise/frontend.sp", parameters, "frontend.dat")
-    return spectrum(os.path.join(folder, f"{name}.dat"), columns)
+    run_deck(state, "bench/noise/frontend.sp", parameters, "frontend.dat")
+    return spectrum(os.path.join(waveform.run_folder(), f"{state}.dat"), columns)
 
 
 def main():
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
-    frequency, table = phase("integrate", "integrate", ["input", "bolometers"])
+    frequency, table = phase("integrate", ["input", "bolometers"])
     integration_mk = coulombs_to_mk(charge_rms(frequency, table["input"], INTEGRATION_SECONDS))
     bolometer_mk = coulombs_to_mk(charge_rms(frequency, table["bolometers"], INTEGRATION_SECONDS))
     front_end_mk = math.sqrt(max(integration_mk ** 2 - bolometer_mk ** 2, 0.0))
 
-    frequency, table = phase("deintegrate", "deintegrate", ["mirror"])
+    frequency, table = phase("deintegrate", ["mirror"])
     mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
               for corner, clocks in DEINTEGRATION_CLOCKS.items()}
 
-    frequency, table = phase("hold", "hold", ["output"])
+    frequency, table = phase("hold", ["output"])
     sampling_mk = volts_to_mk(rms(frequency, table["output"]))
 
     output = run_deck("comparator", "bench/noise/comparator.sp", {})

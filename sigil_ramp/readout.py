@@ -1,4 +1,5 @@
 import argparse
+import collections
 import os
 
 import numpy as np
@@ -10,9 +11,11 @@ BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
 
+Conversion = collections.namedtuple("Conversion", "code overflow start end")
+
 
 def codes(table):
-    """Code, overflow and end time of each conversion, one per start pulse, in order."""
+    """Code, overflow, start and end time of each conversion, one per start pulse, in order."""
     time = table["time"]
     high = table["v(vdd)"].max()
     half = high / 2
@@ -30,7 +33,7 @@ def codes(table):
         for name in BITS:
             value = 2 * value + (waveform.at(time, table[name], instant) > half)
         overflow = waveform.at(time, table["v(overflow)"], instant) > half
-        results.append((value, overflow, end))
+        results.append(Conversion(value, overflow, start, end))
     return results
 
 
@@ -47,9 +50,9 @@ def power_uw(table, first_start, last_end, current):
 def staircase(results):
     if len(results) != len(CONVERSIONS):
         raise waveform.WaveformError(f"{len(results)} conversions, expected {len(CONVERSIONS)}")
-    code = {name: value for name, (value, _, _) in zip(CONVERSIONS, results)}
-    clipped = sum(1 for name, (value, overflow, _) in zip(CONVERSIONS, results)
-                  if name in ("0k", "4k") and (value in (0, 255) or overflow))
+    code = {name: result.code for name, result in zip(CONVERSIONS, results)}
+    clipped = sum(1 for name, result in zip(CONVERSIONS, results)
+                  if name in ("0k", "4k") and (result.code in (0, 255) or result.overflow))
     return {
         "step_2k": code["2k"] - code["0p5k"],
         "step_3k5": code["3k5"] - code["0p5k"],
@@ -67,13 +70,12 @@ def main():
     path = os.path.join(waveform.run_folder(), arguments.file)
     table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", arguments.current] + BITS)
     results = codes(table)
-    for name, (value, overflow, _) in zip(CONVERSIONS, results):
-        print(f"conversion_{name} = {value}")
-        print(f"overflow_{name} = {int(overflow)}")
+    for name, result in zip(CONVERSIONS, results):
+        print(f"conversion_{name} = {result.code}")
+        print(f"overflow_{name} = {int(result.overflow)}")
     for name, value in staircase(results).items():
         waveform.emit(name, value)
-    first_start = waveform.crossings(table["time"], table["v(start)"], table["v(vdd)"].max() / 2, +1)[0]
-    waveform.emit("power_uw", power_uw(table, first_start, results[-1][2], arguments.current))
+    waveform.emit("power_uw", power_uw(table, results[0].start, results[-1].end, arguments.current))
 
 
 if __name__ == "__main__":

@@ -50,8 +50,7 @@ def test_clipped_ends_are_counted():
 def test_power_known_answer():
     table = record([10, 97, 193, 5, 249])
     results = readout.codes(table)
-    first = waveform.crossings(table["time"], table["v(start)"], 0.9, +1)[0]
-    assert readout.power_uw(table, first, results[-1][2], "i(vsupply)") == pytest.approx(109.8, rel=1e-6)
+    assert readout.power_uw(table, results[0].start, results[-1].end, "i(vsupply)") == pytest.approx(109.8, rel=1e-6)
 
 
 def test_missing_conversion_fails():
