@@ -1,11 +1,11 @@
-whole column, conversions at 0.5, 2 and 3.5 K then 0 and 4 K, logic in d_cosim
+whole column, a calibration conversion at 0 K, conversions at 0.5, 2 and 3.5 K then 0 and 4 K, logic in d_cosim
 
 .include $ROOT/design/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tclk=50n
 * slot starts, each slot long enough for the longest conversion expected in it
-.param t1=3u t2=9.7u t3=20.75u t4=35.75u t5=41.1u tstop=56.2u
+.param t0=1u t1=8u t2=16.5u t3=29.5u t4=47u t5=54u tstop=73.5u
 
 * supplies
 * vdd_logic feeds the clock and control buffers, so they stay out of the column's power
@@ -23,7 +23,7 @@ bdetector detector_bias in i = (v(detector_bias) - v(in)) / (50k * (1 - 0.03 * v
 breference in reference_bias i = (v(in) - v(reference_bias)) / 50k
 cline in 0 2p
 * temperature rise of the detector in kelvin, stepped while the input is steered to vcm
-vtemperature temperature 0 pwl(0 0.5 {t2-200n} 0.5 {t2-190n} 2 {t3-200n} 2 {t3-190n} 3.5
+vtemperature temperature 0 pwl(0 0 {t1-200n} 0 {t1-190n} 0.5 {t2-200n} 0.5 {t2-190n} 2 {t3-200n} 2 {t3-190n} 3.5
 + {t4-200n} 3.5 {t4-190n} 0 {t5-200n} 0 {t5-190n} 4)
 
 * virtual ground
@@ -40,10 +40,12 @@ creference iref 0 2p
 vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 xclock clock_source 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
 
-* reset and start
-* start is sampled by the clock edge 40 ns after it rises.
+* reset, start and calibrate
+* start and cal are sampled by the clock edge 40 ns after they rise.
 vrst_n rst_n 0 pwl(0 0 200n 0 201n {vdd})
+vcal cal 0 pwl(0 0 {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0)
 vstart start 0 pwl(0 0
++ {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0
 + {t1+10n} 0 {t1+11n} {vdd} {t1+70n} {vdd} {t1+71n} 0
 + {t2+10n} 0 {t2+11n} {vdd} {t2+70n} {vdd} {t2+71n} 0
 + {t3+10n} 0 {t3+11n} {vdd} {t3+70n} {vdd} {t3+71n} 0
@@ -54,8 +56,8 @@ vstart start 0 pwl(0 0
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model control d_cosim simulation="$ROOT/build/control_cosim.so"
-ainputs [comp start rst_n clk] [comp_d start_d rst_n_d clk_d] to_logic
-acontrol [comp_d start_d rst_n_d clk_d]
+ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
+acontrol [cal_d comp_d start_d rst_n_d clk_d]
 + [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
 aoutputs [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [reset_logic integrate_logic deintegrate_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
@@ -69,19 +71,20 @@ xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_
 
 .control
 set num_threads=1
-tran 5n 56.2u
+tran 5n 73.5u
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source)
 
 * codes held just before the next start, for the reader only
-* Control lines take no parameters, so these times repeat t2 to t5 and tstop.
+* Control lines take no parameters, so these times repeat t1 to t5 and tstop.
 let half = v(vdd)[0] / 2
 let word = 128*(v(code7) gt half) + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
-meas tran code_at_0p5k find word at=9.7u
-meas tran code_at_2k find word at=20.75u
-meas tran code_at_3k5 find word at=35.75u
-meas tran code_at_0k find word at=41.1u
-meas tran code_at_4k find word at=56.19u
+meas tran code_at_calibration find word at=8u
+meas tran code_at_0p5k find word at=16.5u
+meas tran code_at_2k find word at=29.5u
+meas tran code_at_3k5 find word at=47u
+meas tran code_at_0k find word at=54u
+meas tran code_at_4k find word at=73.49u
 .endc
 .end

@@ -3,7 +3,6 @@ headroom, 1.2 uA integrated for 32 clocks then reset, with the ota gain against 
 .include $ROOT/design/ota.spice
 .include $ROOT/design/integrator.spice
 .include $ROOT/design/mirror.spice
-.include $ROOT/design/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tclk=50n
@@ -41,12 +40,20 @@ vreset_pulse reset_pulse 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+1n} 0 {40*tclk} 0 
 vintegrate_pulse integrate_pulse 0 pwl(0 0 {8*tclk} 0 {8*tclk+1n} {vdd} {40*tclk} {vdd} {40*tclk+1n} 0)
 xbuffer_reset reset_pulse 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xbuffer_integrate integrate_pulse 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
-vclk clk 0 {vdd}
 
 xota vdd 0 vcm sense out nbias ncas pbias pcas ota
 xintegrator vdd 0 out sum in vcm sense reset integrate integrator
 xmirror vdd 0 iref sum vcm deintegrate ncas mirror
-xcomparator vdd 0 out vcm clk comp nbias pbias comparator
+
+* comparator input stage as kit devices, the next stage's load on out
+xloadinput load_minus out load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadreference load_plus vcm load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadtail1 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail2 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail3 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail4 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadminus vdd load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
+xloadplus vdd load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 
 * wire loads as in the column
 cwout out 0 8f
@@ -56,8 +63,11 @@ cwin in 0 3f
 cwreset reset 0 3f
 cwintegrate integrate 0 3f
 
-* bench copy of the integration capacitor, biased across the middle of the swing
-xcbench cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* bench copy of the integration capacitor, four units as drawn, biased across the middle of the swing
+xcbench1 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbench2 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbench3 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbench4 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 vcbench_top cbench_top 0 dc 0.7 ac 1
 vcbench_bottom cbench_bottom 0 0.9
 
@@ -102,9 +112,10 @@ let capacitance_pf = capacitance*1e12
 echo "cbench_pf = $&capacitance_pf"
 
 * 8 clocks reset, 32 clocks integrate, 8 clocks reset
-save out sum integrate reset detector_bias reference_bias
+save out sum in integrate reset detector_bias reference_bias
 tran 0.1n 2.45u
-let ipair = (v(detector_bias) - v(sum))/(50k*(1 - 0.03*4.88)) - (v(sum) - v(reference_bias))/50k
+* pair current at the junction, which the ota holds in reset and while integrating
+let ipair = (v(detector_bias) - v(in))/(50k*(1 - 0.03*4.88)) - (v(in) - v(reference_bias))/50k
 let cbench = 0*time + {$capacitor_plot}.capacitance
 set wr_singlescale
 set wr_vecnames

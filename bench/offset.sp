@@ -21,7 +21,12 @@ vintegrate integrate 0 0
 * comparator alone, its input held at vcm + xin through the integrator's output resistance
 vlevel level_source vcm {xin}
 rlevel level_source level 1k
-xcomparator vdd 0 level vcm clock decision nbias pbias comparator
+xcomparator vdd 0 level vcm clock decision nbias pbias iref comparator
+iref vdd iref 1u
+rirefsource iref 0 1g
+xmirror vdd 0 iref mirror_out vcm deintegrate ncas mirror
+vdeintegrate deintegrate 0 0
+vmirror_out mirror_out 0 0.9
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclock clock_source clock 100
 cdecision decision 0 5f
@@ -29,12 +34,12 @@ cdecision decision 0 5f
 .control
 set num_threads=1
 op
-let vos = v(sum) - v(vcm)
+let vos = v(in) - v(vcm)
 set vos_value = $&vos
 
 * bisection of the threshold; the decision is read off the last 10 ns, never from a measure
-set low = -0.02
-set high = 0.03
+set low = 0.02
+set high = 0.14
 repeat 12
   let middle = ($low + $high) / 2
   set middle_value = $&middle
@@ -51,8 +56,8 @@ end
 let threshold = ($low + $high) / 2
 
 * 40 uS over 1.6 us plus 5 pF move the code by 11.04 LSB per mV of OTA offset;
-* the threshold moves it by one LSB per 1.25 mV about its 5 mV design value
-let offset_lsb = -1 * ($vos_value) * (40e-6 * 1.6e-6 + 5e-12) / 6.25e-15 + (threshold - 0.005) / 1.25e-3
+* the threshold moves it by one LSB per 1.25 mV about its 80 mV design value
+let offset_lsb = -1 * ($vos_value) * (40e-6 * 1.6e-6 + 5e-12) / 6.25e-15 + (threshold - 0.080) / 1.25e-3
 let offset_kelvin = offset_lsb / 53.76
 let vos_mv = ($vos_value) * 1000
 let threshold_mv = threshold * 1000

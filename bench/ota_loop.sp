@@ -3,7 +3,6 @@ ota loop gain in the reset, integrate and de-integrate states, injection between
 .include $ROOT/design/ota.spice
 .include $ROOT/design/integrator.spice
 .include $ROOT/design/mirror.spice
-.include $ROOT/design/comparator.spice
 
 .param reset_level=1 integrate_level=0 deintegrate_level=0 shift=0
 .param inject_voltage=1 inject_current=0
@@ -38,12 +37,20 @@ vintegrate integrate_source 0 {integrate_level * vdd}
 rintegrate integrate_source integrate 500
 vdeintegrate deintegrate_source 0 {deintegrate_level * vdd}
 rdeintegrate deintegrate_source deintegrate 500
-vclk clk 0 {vdd}
 
 xota vdd 0 vcm sense ota_out nbias ncas pbias pcas ota
 xintegrator vdd 0 out sum in vcm sense reset integrate integrator
 xmirror vdd 0 iref sum vcm deintegrate ncas mirror
-xcomparator vdd 0 out vcm clk comp nbias pbias comparator
+
+* comparator input stage as kit devices, the next stage's load on out
+xloadinput load_minus out load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadreference load_plus vcm load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xloadtail1 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail2 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail3 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadtail4 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadminus vdd load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
+xloadplus vdd load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 
 * wire loads as in the column
 cwout out 0 8f

@@ -8,8 +8,8 @@ xmn2a pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xmn2b pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2c pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2d pbias nbias src vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 src mid vss sky130_fd_pr__res_high_po w=1 l=50 ; 2 x 50 squares sets 2 uA
-xr2 mid vss vss sky130_fd_pr__res_high_po w=1 l=50
+xr1 src mid vss sky130_fd_pr__res_high_po w=0.69 l=34.17 ; 2 x 50 squares of w = 1 set 2 uA, drawn at the kit width 0.69
+xr2 mid vss vss sky130_fd_pr__res_high_po w=0.69 l=34.17
 
 * cascode gates
 xmp3 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; unit copy

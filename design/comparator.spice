@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp vcm clk out nbias pbias
+.subckt comparator vdd vss inp vcm clk out nbias pbias iref
 
 * preamplifier
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four bias units, 8 uA
@@ -6,15 +6,24 @@ xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinput preamp_minus inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide for weak inversion, area for 1/f noise
-xreference preamp_plus vcm tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches input
+xreference preamp_plus threshold tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches input
 xloadminus vdd preamp_minus vss sky130_fd_pr__res_high_po w=0.69 l=318 ; 150 k, gain about 12
 xloadplus vdd preamp_plus vss sky130_fd_pr__res_high_po w=0.69 l=318 ; matches loadminus
 xfilter preamp_plus preamp_minus sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 ; noise bandwidth, kickback
 
-* threshold 5 mV above vcm
-* the shift current in the plus load is balanced when inp sits shift/gm above vcm. the pair runs in
-* weak inversion, so that step follows the shift-to-tail ratio and kT/q, not the bias current itself.
-xshift preamp_plus nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.21 unit
+* threshold about 80 mV above vcm, the pedestal
+* a copy of the reference current in a poly resistor sets it, so the pedestal follows r c over the clock
+* period; a beta multiplier current would move it with temperature and corner
+xcopya copy_low iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two mirror units, 250 na
+xcopyb copy_mid iref copy_low vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyc copy_drain iref copy_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsourcediode copy_drain copy_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long l for 1/f noise
+xsource threshold copy_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthreshold threshold vcm vss sky130_fd_pr__res_high_po w=0.35 l=267 ; 270 k
+xdecouple1 threshold vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 5 pf, kT/C and the resistor's noise at the decision
+xdecouple2 threshold vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple3 threshold vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple4 threshold vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * strongarm latch, evaluating while clk is low
 xclockn clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives five gates

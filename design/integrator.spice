@@ -1,22 +1,40 @@
 .subckt integrator vdd vss out sum in vcm sense reset integrate
 
-* integration capacitor, 5 pF
-xcint out sum sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5.03 pf at tt
+* integration capacitor, 5 pF, four equal units of the 50 x 50 plate
+xcint1 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 5.03 pf at tt in all
+xcint2 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcint3 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcint4 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * sense load; it sits at the virtual ground in every state, so it holds no signal charge
-xcload sense vcm sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pf, loop gain alike in reset and integrate
+* nine equal units of the 70 x 70 plate, area within 0.03 %
+xcload1 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33 ; 9.8 pf in all, loop gain alike in reset and integrate
+xcload2 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload3 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload4 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload5 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload6 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload7 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload8 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
+xcload9 sense vcm sky130_fd_pr__cap_mim_m3_1 w=23.33 l=23.33
 
 * control complements
-xrstbn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives two gate pairs
+xrstbn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the delay
 xrstbp resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xintbn integrateb integrate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xintbp integrateb integrate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* late reset, so the reset gate closes after the steering gate has opened
-xrstdn resetd resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long l for delay
-xrstdp resetd resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstdbn resetdb resetd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstdbp resetdb resetd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset gate control, closing late and opening at once
+* it must close after the steering gate has opened at the end of integration, but open with the
+* steering gate's closing at the start, or the charge of the delay is lost from the integration window
+xrstdn resetlate resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long l for delay
+xrstdp resetlate resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstna resetdb reset rststack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nand, series pair
+xrstnb rststack resetlate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstpa resetdb reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstpb resetdb resetlate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstbufn resetd resetdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives two gate pairs
+xrstbufp resetd resetdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset gate, out to sum
 xrstn out resetd sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.8 k at ss, 1.62 v, -40 c, ten time constants in 8 clocks
@@ -26,17 +44,28 @@ xrstp out resetdb sum vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 xstsn in integrate sum vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1 k at ss, 1.62 v, -40 c, inside the loop
 xstsp in integrateb sum vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; n-well at vcm against back bias
 
-* dump gate, in to vcm otherwise
-xstdn in integrateb vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1 k, junction step 0.12 % of full scale
-xstdp in integrate vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; n-well at vcm against back bias
+* dump select, high when neither integrating nor in reset
+xdmpna dump integrate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor, minimum
+xdmpnb dump reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdmppa dmpstack integrate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
+xdmppb dump reset dmpstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdmpbn dumpb dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives three gate pairs
+xdmpbp dumpb dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dummy on in, cancels the charge that the gate edges leave on the junction
-xdumn in integrate in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the steering gate
-xdump in integrateb in vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; n-well at vcm against back bias
+* reset dump gate, in to out while in reset
+* the output stage then already sinks the bolometer current when integration starts, so its gate
+* does not step and the first stage puts no charge on the compensation capacitor
+xsrsn in resetd out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small for its edge charge, its drop is outside the loop
+xsrsp in resetdb out vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n-well at vcm against back bias
+
+* dump gate, in to vcm in de-integration and done
+xstdn in dump vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1 k
+xstdp in dumpb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; n-well at vcm against back bias
 
 * sense gates, no current flows; the pair switches together, so their edge charges cancel
-xsnin sense integrate in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.5 k, in series with the sense load
-xsnip sense integrateb in vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; n-well at vcm against back bias
-xsnsn sense integrateb sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsnsp sense integrate sum vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; n-well at vcm against back bias
+* the junction is sensed in reset too, so it holds one level when integration starts
+xsnin sense dumpb in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.5 k, in series with the sense load
+xsnip sense dump in vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; n-well at vcm against back bias
+xsnsn sense dump sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnsp sense dumpb sum vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; n-well at vcm against back bias
 .ends

@@ -3,6 +3,7 @@ module control (
     input  logic       rst_n,
     input  logic       start,
     input  logic       comp,
+    input  logic       cal,
     output logic       reset,
     output logic       integrate,
     output logic       deintegrate,
@@ -13,7 +14,9 @@ module control (
 
   localparam int ResetClocks = 8;
   localparam int IntegrateClocks = 32;
-  localparam logic [7:0] FullScale = 8'd255;
+  localparam logic [8:0] FullCount = 9'd511;
+  localparam logic [8:0] DesignStored = 9'd65;
+  localparam int CodeOffset = 4;
 
   typedef enum logic [2:0] {
     Idle,
@@ -24,34 +27,47 @@ module control (
   } phase_t;
 
   phase_t phase, phase_next;
-  logic [7:0] count, count_next;
+  logic [8:0] count, count_next;
   logic       full, full_next;
-  logic [7:0] count_plus;
+  logic       calibrating, calibrating_next;
+  logic [8:0] count_plus;
+  logic [8:0] stored;
+  logic signed [10:0] offset_code;
+  logic [7:0] clamped;
+  logic       clamp_low, clamp_high;
 
-  assign count_plus = count + 8'd1;
+  assign count_plus = count + 9'd1;
+
+  // calibrated code, clamp(N - S + 4, 0, 255)
+  assign offset_code = $signed({2'b00, count}) - $signed({2'b00, stored}) + 11'(CodeOffset);
+  assign clamp_low   = offset_code < 0;
+  assign clamp_high  = offset_code > 11'sd255;
+  assign clamped     = clamp_low ? 8'd0 : clamp_high ? 8'd255 : offset_code[7:0];
 
   // sequencer
   always_comb begin
     phase_next = phase;
     count_next = count;
     full_next  = full;
+    calibrating_next = calibrating;
     case (phase)
       Idle: begin
         if (start) begin
           phase_next = Clear;
           count_next = '0;
+          calibrating_next = cal;
         end
       end
       Clear: begin
         count_next = count_plus;
-        if (count == 8'(ResetClocks - 1)) begin
+        if (count == 9'(ResetClocks - 1)) begin
           phase_next = Integrate;
           count_next = '0;
         end
       end
       Integrate: begin
         count_next = count_plus;
-        if (count == 8'(IntegrateClocks - 1)) begin
+        if (count == 9'(IntegrateClocks - 1)) begin
           phase_next = Deintegrate;
           count_next = '0;
           full_next  = 1'b0;
@@ -61,9 +77,9 @@ module control (
       // clock that trips is counted as well (one late count by design)
       Deintegrate: begin
         count_next = count_plus;
-        if (comp || count_plus == FullScale) begin
+        if (comp || count_plus == FullCount) begin
           phase_next = Done;
-          full_next  = count_plus == FullScale;
+          full_next  = count_plus == FullCount;
         end
       end
       Done: phase_next = Idle;
@@ -79,6 +95,7 @@ module control (
       phase       <= Idle;
       count       <= '0;
       full        <= 1'b0;
+      calibrating <= 1'b0;
       reset       <= 1'b1;
       integrate   <= 1'b0;
       deintegrate <= 1'b0;
@@ -86,6 +103,7 @@ module control (
       phase       <= phase_next;
       count       <= count_next;
       full        <= full_next;
+      calibrating <= calibrating_next;
       reset       <= phase_next == Idle || phase_next == Clear;
       integrate   <= phase_next == Integrate;
       deintegrate <= phase_next == Deintegrate;
@@ -94,18 +112,26 @@ module control (
 
   // output register
   // valid drops for the done clock and rises with the new code, so every
-  // conversion end shows as one rising edge of valid
+  // conversion end shows as one rising edge of valid. A calibration
+  // conversion stores its raw count and outputs it, limited to 255.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= '0;
       overflow <= 1'b0;
       valid    <= 1'b0;
+      stored   <= DesignStored;
     end else if (phase == Deintegrate && phase_next == Done) begin
       valid <= 1'b0;
     end else if (phase == Done) begin
-      code     <= count;
-      overflow <= full;
-      valid    <= 1'b1;
+      valid <= 1'b1;
+      if (calibrating) begin
+        stored   <= count;
+        code     <= count > 9'd255 ? 8'd255 : count[7:0];
+        overflow <= full || count > 9'd255;
+      end else begin
+        code     <= clamped;
+        overflow <= full || clamp_low || clamp_high;
+      end
     end
   end
 

@@ -1,10 +1,10 @@
 // vlnggen reorders named ports, so d_cosim sees two vectors:
-//   in_vector[3:0]   = {comp, start, rst_n, clk}
+//   in_vector[4:0]   = {cal, comp, start, rst_n, clk}
 //   out_vector[12:0] = {reset, integrate, deintegrate, valid, overflow, code[7:0]}
 // A d_cosim node list is most significant bit first, for example
-//   [comp start rst_n clk] [reset integrate deintegrate valid overflow code7 ... code0]
+//   [cal comp start rst_n clk] [reset integrate deintegrate valid overflow code7 ... code0]
 module control_cosim (
-    input  logic [3:0]  in_vector,
+    input  logic [4:0]  in_vector,
     output logic [12:0] out_vector
 );
 
@@ -16,6 +16,7 @@ module control_cosim (
       .rst_n      (in_vector[1]),
       .start      (in_vector[2]),
       .comp       (in_vector[3]),
+      .cal        (in_vector[4]),
       .reset      (reset),
       .integrate  (integrate),
       .deintegrate(deintegrate),

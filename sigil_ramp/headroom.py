@@ -1,6 +1,8 @@
 import argparse
 import os
 
+import numpy as np
+
 from . import waveform
 
 LSB_COULOMB = 6.25e-15
@@ -47,6 +49,36 @@ def charge_error(table, integration=INTEGRATION_SECONDS):
     return error_pct, residue / LSB_COULOMB
 
 
+def error_terms(table, integration=INTEGRATION_SECONDS):
+    """Step and other terms of the charge error, in percent of the reference charge.
+
+    The step term is the charge that the pair gives or withholds because the junction leaves its reset level
+    during the integrate phase (the output stage's step, finite gain). The other terms are what the capacitor
+    receives apart from the pair's charge at the junction: switch edges, leakage, the junction's own step and
+    the window.
+    """
+    time = table["time"]
+    reset_end, rise, fall, _ = phase_edges(table)
+    held = min(reset_end, rise) - GUARD_SECONDS
+    current = waveform.at(time, table["ipair"], held)
+    reference = integration * current
+    if reference == 0:
+        raise waveform.WaveformError("reference charge is zero")
+    window = (time >= rise) & (time <= fall)
+    if window.sum() < 2:
+        raise waveform.WaveformError("no samples in the integrate phase")
+    inside = np.concatenate(([rise], time[window], [fall]))
+    junction = np.concatenate(([waveform.at(time, table["ipair"], rise)], table["ipair"][window],
+                               [waveform.at(time, table["ipair"], fall)]))
+    delivered = np.trapezoid(junction, inside) + current * (integration - (fall - rise))
+    capacitor = table["v(out)"] - table["v(sum)"]
+    capacitance = waveform.at(time, table["cbench"], held)
+    stored = capacitance * abs(waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, held))
+    step_pct = 100 * abs(delivered - reference) / abs(reference)
+    other_pct = 100 * abs(stored - abs(delivered)) / abs(reference)
+    return step_pct, other_pct
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="headroom.dat")
@@ -54,7 +86,10 @@ def main():
     path = os.path.join(waveform.run_folder(), arguments.file)
     table = waveform.read(path, ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"])
     error_pct, residue_lsb = charge_error(table)
+    step_pct, other_pct = error_terms(table)
     waveform.emit("charge_error_pct", error_pct)
+    waveform.emit("step_term_pct", step_pct)
+    waveform.emit("other_terms_pct", other_pct)
     waveform.emit("reset_residue_lsb", residue_lsb)
 
 

@@ -16,8 +16,8 @@ LSB_VOLTS = LSB_COULOMB / CAPACITANCE
 # d(dI)/dT at 0 K: 7 uA * 0.03 per K, the lowest slope over the span
 SLOPE_AMPS_PER_K = 7e-6 * 0.03
 SLOPE_LSB_PER_K = 256 * SLOPE_AMPS_PER_K / 1e-6
-# de-integration clocks at 0 K and 4 K, from the ideal transfer with its 5 LSB pedestal
-DEINTEGRATION_CLOCKS = {"0k": 5, "4k": 249}
+# de-integration clocks at 0 K and 4 K, from the ideal transfer with its 64 LSB pedestal
+DEINTEGRATION_CLOCKS = {"0k": 65, "4k": 310}
 
 
 def charge_window(frequency, seconds):
@@ -123,11 +123,18 @@ def main():
     mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
               for corner, clocks in DEINTEGRATION_CLOCKS.items()}
 
-    frequency, table = phase("hold", ["output"])
-    sampling_mk = volts_to_mk(rms(frequency, table["output"]))
+    # the latch decides on the preamplifier's output, whose pole limits the ota noise that reaches it
+    frequency, table = phase("hold", ["output", "preamp"])
+    sampling_mk = volts_to_mk(rms(frequency, table["output"] * table["preamp"]))
 
     output = run_deck("comparator", "bench/noise/comparator.sp", {})
-    comparator_mk = volts_to_mk(1e-6 * printed(output, "comparator_noise_uv"))
+    comparator_uv = printed(output, "comparator_noise_uv")
+    threshold_uv = printed(output, "threshold_noise_uv")
+    if threshold_uv > comparator_uv:
+        raise waveform.WaveformError("threshold noise exceeds the comparator's whole input noise")
+    # the preamplifier's noise holds its reference input's, so the threshold is taken out once
+    comparator_mk = volts_to_mk(1e-6 * math.sqrt(comparator_uv ** 2 - threshold_uv ** 2))
+    threshold_mk = volts_to_mk(1e-6 * threshold_uv)
     latch_mk = volts_to_mk(1e-6 * printed(output, "latch_noise_uv"))
 
     terms = {
@@ -135,6 +142,7 @@ def main():
         "ota_and_switches_mk": front_end_mk,
         "sampling_mk": sampling_mk,
         "comparator_mk": comparator_mk,
+        "threshold_mk": threshold_mk,
         "mirror_mk": max(mirror.values()),
         "reset_ktc_mk": ktc_mk(kelvin),
     }

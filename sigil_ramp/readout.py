@@ -6,7 +6,7 @@ import numpy as np
 
 from . import waveform
 
-CONVERSIONS = ("0p5k", "2k", "3k5", "0k", "4k")
+CONVERSIONS = ("calibration", "0p5k", "2k", "3k5", "0k", "4k")
 BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
@@ -50,10 +50,15 @@ def power_uw(table, first_start, last_end, current):
 def staircase(results):
     if len(results) != len(CONVERSIONS):
         raise waveform.WaveformError(f"{len(results)} conversions, expected {len(CONVERSIONS)}")
-    code = {name: result.code for name, result in zip(CONVERSIONS, results)}
-    clipped = sum(1 for name, result in zip(CONVERSIONS, results)
-                  if name in ("0k", "4k") and (result.code in (0, 255) or result.overflow))
+    result = dict(zip(CONVERSIONS, results))
+    code = {name: conversion.code for name, conversion in result.items()}
+    # the logic counts the clock on which the comparator trips, so a calibration that ends at the
+    # first decision reads 1 and has no pedestal left
+    calibration = result["calibration"]
+    clipped = int(calibration.code <= 1 or calibration.overflow)
+    clipped += sum(1 for name in ("0k", "4k") if result[name].code in (0, 255) or result[name].overflow)
     return {
+        "count_0k": code["calibration"],
         "step_2k": code["2k"] - code["0p5k"],
         "step_3k5": code["3k5"] - code["0p5k"],
         "code_0k": code["0k"],

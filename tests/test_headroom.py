@@ -64,3 +64,33 @@ def test_truncated_before_second_reset_fails():
     table = {name: values[keep] for name, values in table.items()}
     with pytest.raises(headroom.waveform.WaveformError):
         headroom.charge_error(table)
+
+
+def terms_record(step, other, direction):
+    """Junction current off its reset level by `step` during integration, capacitor off the delivered charge by `other`."""
+    table = record(0.0, 0.0, direction)
+    time = table["time"]
+    inside = (time >= 0.4e-6) & (time <= 2.0e-6)
+    table["ipair"] = np.where(inside, table["ipair"] * (1 + step), table["ipair"])
+    table["v(out)"] = table["v(sum)"] + (table["v(out)"] - table["v(sum)"]) * (1 + step) * (1 + other)
+    return table
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_error_terms_known_answer(direction):
+    step_pct, other_pct = headroom.error_terms(terms_record(-0.001, 0.002, direction))
+    assert step_pct == pytest.approx(0.1, abs=0.005)
+    assert other_pct == pytest.approx(0.2, abs=0.005)
+
+
+def test_error_terms_swapped():
+    step_pct, other_pct = headroom.error_terms(terms_record(0.002, -0.001, -1))
+    assert step_pct == pytest.approx(0.2, abs=0.005)
+    assert other_pct == pytest.approx(0.1, abs=0.005)
+
+
+def test_error_terms_of_a_truncated_record_fail():
+    table = terms_record(-0.001, 0.002, -1)
+    keep = table["time"] < 1.5e-6
+    with pytest.raises(headroom.waveform.WaveformError):
+        headroom.error_terms({name: values[keep] for name, values in table.items()})

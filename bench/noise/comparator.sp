@@ -5,7 +5,12 @@ xbias vdd 0 nbias ncas pbias pcas bias
 vvcm vcm 0 0.9
 vinp inp 0 0.9 ac 1
 vclk clk 0 {vdd}
-xcomparator vdd 0 inp vcm clk out nbias pbias comparator
+iref vdd iref 1u
+rirefsource iref 0 1g
+xmirror vdd 0 iref mirror_out vcm deintegrate ncas mirror
+vdeintegrate deintegrate 0 0
+vmirror_out mirror_out 0 0.9
+xcomparator vdd 0 inp vcm clk out nbias pbias iref comparator
 cout out 0 5f
 
 * latch input pair at the start of evaluation, tail on and every node precharged
@@ -21,12 +26,12 @@ rlatchminus vdd latch_minus 100 noisy=0
 set num_threads=1
 
 * threshold and gain: the input level where the preamplifier outputs balance, and the slope there
-dc vinp 0.88 0.94 0.0001
+dc vinp 0.90 1.10 0.0001
 let balance = v(xcomparator.preamp_plus) - v(xcomparator.preamp_minus)
 let slope = deriv(balance)
 let below = balance lt 0
 let index = floor(mean(below) * length(below))
-let threshold = 0.88 + 0.0001 * index
+let threshold = 0.90 + 0.0001 * index
 let gain = slope[index]
 set threshold = "$&threshold"
 set gain = "$&gain"
@@ -42,6 +47,11 @@ noise v(xcomparator.preamp_plus, xcomparator.preamp_minus) vinp dec 20 1 10g
 let preamp_uv = onoise_total / $gain * 1e6
 set preamp_uv = "$&preamp_uv"
 
+* threshold source alone, as seen by the preamplifier's reference input
+noise v(xcomparator.threshold, vcm) vinp dec 20 1 10g
+let threshold_source_uv = onoise_total * 1e6
+set threshold_source_uv = "$&threshold_source_uv"
+
 * latch: its input pair integrates noise for about 125 ps before regeneration (tt), so its
 * noise bandwidth is 1/(2 * 125 ps), and the figure is referred through the preamplifier gain
 noise v(latch_plus, latch_minus) vlatchplus dec 20 1 4g
@@ -56,5 +66,6 @@ echo "preamp_noise_uv = $preamp_uv"
 echo "latch_input_noise_uv = $&latch_input_uv"
 echo "latch_noise_uv = $&latch_uv"
 echo "comparator_noise_uv = $&comparator_uv"
+echo "threshold_noise_uv = $threshold_source_uv"
 .endc
 .end
