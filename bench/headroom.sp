@@ -55,19 +55,13 @@ xloadtail4 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 xloadminus vdd load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 xloadplus vdd load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 
-* wire loads as in the column
+* wire load as in the column, out reaches the comparator
 cwout out 0 8f
-cwsum sum 0 4f
-cwsense sense 0 3f
-cwin in 0 3f
-cwreset reset 0 3f
-cwintegrate integrate 0 3f
 
-* bench copy of the integration capacitor, four units as drawn, biased across the middle of the swing
-xcbench1 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbench2 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbench3 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbench4 cbench_top cbench_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* bench copy of the integrator with every switch open, for the capacitance between out and sum as
+* drawn; the current into its held summing node reads the integration capacitor with its wiring
+xcbench vdd 0 cbench_top cbench_bottom vcm vcm cbench_sense cbench_control cbench_control integrator
+vcbench_control cbench_control 0 0
 vcbench_top cbench_top 0 dc 0.7 ac 1
 vcbench_bottom cbench_bottom 0 0.9
 
@@ -106,7 +100,7 @@ echo "ota_gain_db_min = $&gain_min"
 alterparam gain_level_mv = 700
 reset
 ac lin 1 1e6 1e6
-let capacitance = imag(-i(vcbench_top))/(2*pi*1e6)
+let capacitance = imag(i(vcbench_bottom))/(2*pi*1e6)
 set capacitor_plot = $curplot
 let capacitance_pf = capacitance*1e12
 echo "cbench_pf = $&capacitance_pf"

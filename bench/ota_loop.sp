@@ -52,11 +52,8 @@ xloadtail4 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 xloadminus vdd load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 xloadplus vdd load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 
-* wire loads as in the column
+* wire load as in the column, out reaches the comparator
 cwout out 0 8f
-cwsum sum 0 4f
-cwsense sense 0 3f
-cwin in 0 3f
 
 * holds out at sum - shift at dc, open at every frequency of interest
 vshift sum shift_node {shift}

@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
-through it and reported only faults they could show. A second reading of the plan and the specification
-added three cases (R2-1 to R2-3); nothing was simulated for that reading. Each finding is listed with its
-failing case, its severity, the fix and the run that covers it. A row marked open names what will cover it.
+Before design work the plan was read in three independent passes, each hunting one kind of fault: ordinary
+operation at typical, limits and mode changes, and the budgets. Each pass worked concrete cases through the
+plan and kept only faults it could show (DR rows). A second reading of the plan and the specification added
+three cases (R2-1 to R2-3); nothing was simulated for that reading. Once the first cut converted at every
+corner, its netlists, benches and waveforms were read at tt, ss_cold and ff_hot (RV rows), and the revised
+plan (pedestal, 9-bit count, calibration conversion, headroom term) was read once more (R3 rows). Each finding
+is listed with its failing case, its severity, the fix and the run that covers it. A row marked open names
+what will cover it.
 
 .. list-table::
    :header-rows: 1

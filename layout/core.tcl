@@ -157,9 +157,9 @@ proc draw_ota {} {
     set load_l 2
     set load_units 5
     set level_l 99
-    set zero_l 42
-    set cap_side 26
-    set cap_units 4
+    set zero_l 36
+    set cap_side 29
+    set cap_units 6
 
     # gate contacts of the generator, beyond the channel edge
     set npad 0.16

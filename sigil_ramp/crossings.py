@@ -53,7 +53,7 @@ def main():
                        "temp=" + ",".join(str(t) for t in TEMPERATURES), "-j", arguments.jobs],
                       os.path.join(arguments.out, "pedestal"))
 
-    lines = [f"Run of {datetime.date.today().isoformat()}, schematic netlists.", "",
+    lines = [f"Run of {datetime.date.today().isoformat()}: ota, integrator, mirror and bias extracted from their layout, the comparator as schematic.", "",
              "| Row | Where | Value | Unit |", "|---|---|---|---|"]
     lines += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in blocks]
     pedestal = {temperature_of(row["where"]): float(row["value"]) for row in column if row["row"] == "pedestal"}
