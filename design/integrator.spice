@@ -55,8 +55,8 @@ xdmpbp dumpb dump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * reset dump gate, in to out while in reset
 * the output stage then already sinks the bolometer current when integration starts, so its gate
 * does not step and the first stage puts no charge on the compensation capacitor
-xsrsn in resetd out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small for its edge charge, its drop is outside the loop
-xsrsp in resetdb out vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n-well at vcm against back bias
+xsrsn in resetd out vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as the steering gate, so the reset loop has the integrate loop's pole
+xsrsp in resetdb out vcm sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; n-well at vcm against back bias
 
 * dump gate, in to vcm in de-integration and done
 xstdn in dump vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1 k

@@ -78,11 +78,13 @@ xload4 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 xload5 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * compensation to ground rather than a miller capacitor, which would hold an input error of cc dvout/dt / gm1 through the whole ramp
-xrz first comp vss sky130_fd_pr__res_high_po w=0.69 l=36 ; zero near 1 mhz with cc
-xcc1 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 ; six units, 10.1 pf in all for 62 deg at every corner once drawn
+xrz first comp vss sky130_fd_pr__res_high_po w=0.69 l=36 ; zero near 0.7 mhz with cc
+xcc1 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 ; eight units, 13.5 pf in all for 60 deg at the crossings once drawn
 xcc2 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc3 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc4 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc5 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc6 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc7 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc8 comp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .ends

@@ -159,7 +159,7 @@ proc draw_ota {} {
     set level_l 99
     set zero_l 36
     set cap_side 29
-    set cap_units 6
+    set cap_units 8
 
     # gate contacts of the generator, beyond the channel edge
     set npad 0.16
@@ -549,11 +549,11 @@ proc draw_integrator {} {
     set gate_pads {}
 
     # device cells
-    foreach {cell fingers} {rstn 1 stsn 6 snsn 4 snin 4 srsn 1 stdn 6} {
+    foreach {cell fingers} {rstn 1 stsn 6 snsn 4 snin 4 srsn 6 stdn 6} {
         device integrator_$cell nfet_01v8_lvt \
             [list w 2 l 0.35 nf $fingers viagl 100]
     }
-    foreach {cell fingers} {rstp 1 stsp 6 snsp 4 snip 4 srsp 1 stdp 6} {
+    foreach {cell fingers} {rstp 1 stsp 6 snsp 4 snip 4 srsp 6 stdp 6} {
         device integrator_$cell pfet_01v8_lvt \
             [list w 2 l 0.35 nf $fingers viagr 100]
     }
@@ -611,7 +611,7 @@ proc draw_integrator {} {
         1 stsn stsp 6 in    sum integrate integrateb
         2 snsn snsp 4 sense sum dump      dumpb
         3 snin snip 4 sense in  dumpb     dump
-        4 srsn srsp 1 in    out resetd    resetdb
+        4 srsn srsp 6 in    out resetd    resetdb
         5 stdn stdp 6 vcm   in  dump      dumpb
     }
     set target(out) [list $x_out trunk]
