@@ -13,16 +13,19 @@ DRIFT_LIMIT = 0.05
 
 
 def simulate(arguments, folder):
+    """Values and table of one signoff sim run; a missed row is recorded, a run with no table fails."""
     result = subprocess.run(["signoff", "sim", *arguments, "--out", folder], capture_output=True, text=True)
     with open(os.path.join(folder + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise waveform.WaveformError(f"signoff sim {' '.join(arguments)} failed: see {folder}.log")
-    path = os.path.join(folder, "spec", "values.csv")
-    if not os.path.exists(path):
-        raise waveform.WaveformError(f"{path}: missing")
-    with open(path) as handle:
-        return list(csv.DictReader(handle))
+    values = os.path.join(folder, "spec", "values.csv")
+    table = os.path.join(folder, "spec", "table.md")
+    for path in (values, table):
+        if not os.path.exists(path):
+            raise waveform.WaveformError(f"{path}: missing (signoff sim exited {result.returncode}, see {folder}.log)")
+    with open(values) as handle:
+        rows = list(csv.DictReader(handle))
+    with open(table) as handle:
+        return rows, handle.read().strip()
 
 
 def drift(pedestal):
@@ -47,15 +50,16 @@ def main():
     arguments = parser.parse_args()
     os.makedirs(arguments.out, exist_ok=True)
 
-    blocks = simulate(["bench/crossing/crossings.toml", *BLOCK_BENCHES, "-j", arguments.jobs],
+    blocks, blocks_table = simulate(["bench/crossing/crossings.toml", *BLOCK_BENCHES, "-j", arguments.jobs],
                       os.path.join(arguments.out, "blocks"))
-    column = simulate(["signoff/column.toml", "column", "--corner", "tt", "--at",
+    column, _ = simulate(["signoff/column.toml", "column", "--corner", "tt", "--at",
                        "temp=" + ",".join(str(t) for t in TEMPERATURES), "-j", arguments.jobs],
                       os.path.join(arguments.out, "pedestal"))
 
     lines = [f"Run of {datetime.date.today().isoformat()}: ota, integrator, mirror and bias extracted from their layout, the comparator as schematic.", "",
-             "| Row | Where | Value | Unit |", "|---|---|---|---|"]
-    lines += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in blocks]
+             blocks_table, "", "| Row | Where | Value | Unit |", "|---|---|---|---|"]
+    # a row's value is listed once a place, however often the bench printed it
+    lines += list(dict.fromkeys(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in blocks))
     pedestal = {temperature_of(row["where"]): float(row["value"]) for row in column if row["row"] == "pedestal"}
     lines += ["", "| Temperature | Pedestal (LSB) |", "|---|---|"]
     lines += [f"| {temperature:g} C | {value:g} |" for temperature, value in sorted(pedestal.items())]

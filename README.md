@@ -3,113 +3,157 @@
 sigil-ramp is one column of a microbolometer readout for a SKY130 thermal camera. It takes the skimmed
 current of a bolometer pair and returns an 8-bit code by dual-slope conversion. The current is integrated
 on a 5 pF MIM capacitor for 32 clocks and then removed by a 125 nA current, mirrored 8:1 from the 1 uA
-reference, until a comparator trips. The clocks counted while de-integrating are the code, so the capacitor
-and the clock period cancel and the column gain rests on the mirror ratio:
+reference, until a comparator trips. The clocks counted while de-integrating are the raw count N, so the
+capacitor and the clock period cancel and the column gain rests on the mirror ratio:
 
-    code = 32 * dI / (Iref / 8) + 5 = 256 * dI / 1 uA + 5
+    N    = 32 * dI / (Iref / 8) + P = 256 * dI / 1 uA + P      (9 bits, 0 to 511)
+    code = clamp(N - S + 4, 0, 255)                             (S is the column's stored 0 K count)
 
-One LSB is 6.25 fC, or 1.25 mV at the integrator output. The constant 5 is a 4 LSB pedestal, set by a
-comparator threshold 5 mV above vcm, plus the one-clock late count.
+One LSB is 6.25 fC, or 1.25 mV at the integrator output. The pedestal P of about 64 LSB is set by a
+comparator threshold about 75 mV above vcm, made from a copy of Iref in a poly resistor, plus the one-clock
+late count. A calibration conversion (cal high with start, shutter closed) outputs its raw count and stores it
+as S, so the column's own offset and pedestal cancel and 0 to 4 K reads 4 to 248. After reset S holds 65.
+The calibration conversion belongs to the power-up sequence, since an uncalibrated column reads its own
+offset and its corner's pedestal error as well.
 
 ```
  detector 50k(1-0.03 dT) from 1.25 V --+
                                        +-- in --[steer]-- sum --+--||--+-- out --> comparator --> control --> code[7:0]
- reference 50k to 0.55 V --------------+   |                    | 5 pF |          (vcm + 5 mV)    (counter)   valid, overflow
-                                    [dump to vcm]               +-[reset]
-                                    [sense] --> OTA -           +-- mirror, Iref / 8 = 125 nA
-                                                OTA + = vcm,  OTA output = out
+ reference 50k to 0.55 V --------------+   |                    | 5 pF |          (vcm + 75 mV,   (9-bit count, valid, overflow
+                                           |                    +-[reset]          from Iref)      stored S)
+                            [dump to vcm, or to out in reset]   +-- mirror, Iref / 8 = 125 nA
+                            [sense] --> OTA -    OTA + = vcm,  OTA output = out
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists of the five blocks (no layout is drawn yet), simulated by
-`signoff run signoff/column.toml` in the run named in the last column. A row marked open stands in
-signoff/pending with its reason.
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column3), with ota,
+integrator, mirror and bias extracted from their layout (capacitance only) and the comparator and the logic's
+output buffers as schematic netlists; signoff labels such runs "on the schematic" because one block of the
+bench is not drawn. The drawn core's rows come from `signoff run signoff/core.toml` of 2026-12-23 (run
+core3), every block of those benches drawn and extracted, verdict SIGNOFF PASS. The column's verdict is
+SIGNOFF OPEN: the model, the logic bench and the flow are not built and stand in signoff/pending.
 
-Run: `signoff run signoff/column.toml` of 2026-12-22 on the design as committed with this table (run full3),
-schematic netlists of all five blocks, verdict SIGNOFF OPEN.
-
-| Row | Limit | Figure | Bench, corners | Status |
+| Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 86 | column, tt | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 182, 181, 182 | column, tt, ss_cold, ff_hot | met |
-| power | at most 180 uW | 86.5 uW (analog only) | column, tt | met; the logic's share is open |
-| gain_mismatch | sigma/mean at most 0.8 % | 0.336 %, 0.385 %, 0.288 % | mirror, 30 samples, tt, ss_cold, ff_hot | met |
-| headroom | at most 0.5 % | 0.451 % at -40 C, 1.08 % at 125 C | headroom, ss_cold | open, missed at 125 C |
-| noise | at most 8 mK | 7.74 mK (estimate from .noise) | noise, tt | met |
-| offset (stretch) | sigma at most 0.2 K | 0.162 K | offset, 30 samples, tt | met |
-| ota_stability | at least 60 deg | 60.9 to 66.4 deg | ota_loop, three states, tt, ss_cold, ff_hot | met, least in reset at ff_hot |
-| bias_startup | at most 10 us | 0.061, 0.17, 0 us | startup, tt, ss_cold, ff_hot | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.4 dB | headroom, tt, ss_cold, ff_hot | met |
-| span_unclipped (project) | no clipped end | 0, 0, 0 | column, tt, ss_cold, ff_hot | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column3 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column3 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column3 | met |
+| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column3 | met; the logic's share is open |
+| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core3 | met |
+| headroom | at most 0.5 % | 0.098 % at -40 C, 0.222 % at 125 C | headroom extracted, ss_cold, core3 | met |
+| headroom_crossing (project) | at most 0.5 % | 0.250 % | headroom extracted, ff 1.62 V 125 C low passives, core3 | met |
+| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column3 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column3 | met |
+| ota_stability | at least 60 deg | 61.8 to 71.7 deg | ota_loop extracted, three states, five corners, core3 | met, least in reset at ss 1.62 V -40 C low passives |
+| bias_startup | at most 10 us | 0.101 to 0.261 us | startup extracted, five corners, core3 | met |
+| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column3 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column3 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column3 | met |
+| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column3 | met |
 | inl, model_agreement | 1 LSB, 2 LSB | | model | not built |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | logic, flow | not built |
 | column_power_uw (goal) | at most 180 uW | | column and flow | not built |
 
-The same run gives these codes, with power over whole conversions.
+The same run gives these codes, with power over whole conversions. The calibration conversion is the raw
+count; the others are calibrated.
 
-| Corner | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
-|---|---|---|---|---|---|---|
-| tt | 35 | 121 | 217 | 8 | 251 | 86.5 uW |
-| ss_cold | 35 | 121 | 216 | 8 | 250 | 55.0 uW |
-| ff_hot | 35 | 121 | 217 | 8 | 250 | 143.8 uW |
+| Corner | Calibration | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
+|---|---|---|---|---|---|---|---|
+| tt | 69 | 31 | 118 | 214 | 4 | 248 | 87.0 uW |
+| ss_cold | 86 | 31 | 118 | 213 | 4 | 247 | 56.0 uW |
+| ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 144.2 uW |
 
-The pedestal reads 8 LSB against the planned 5, from the comparator's lag behind the ramp, switch charge and the
-residual OTA offset, which were not separated further. It leaves 5 LSB of room above the 4 K code. With the
-offset sigma of 0.162 K (8.7 LSB) a share of columns would
-clip one end of the span, which stays open in signoff/pending. The noise estimate at tt is made of the
-bolometer pair (2.16 mK), the OTA and switches during integration (4.75 mK), the output sampled at the
-decision (5.45 mK), the comparator with its latch (1.29 mK, the latch alone 0.84 mK), the mirror over the 4 K
-de-integration (1.10 mK) and the reset kT/C (0.43 mK).
+The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
+ff_hot), which the calibration removes. The noise estimate at tt (run column3) is made of the bolometer pair
+(2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
+preamplifier's pole (2.85 mK), the comparator with its latch (1.27 mK, the latch alone 0.86 mK), the threshold
+source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK).
+
+The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
+terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
+read 0.157 % and 0.059 % at -40 C and 0.195 % and 0.026 % at 125 C (run core3). At tt and ff_hot, where the
+row does not apply, the other terms read 0.225 % and 0.247 % (run column3), above that budget.
+
+The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
+run core3). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
+not drawn; design/column.spice keeps estimated loads only on the nets that reach the comparator.
+
+![drawn core](doc/core_layout.png)
+
+doc/core_layout.png is generated from the GDS by layout/render.py (`make layout-picture`).
 
 ## Blocks
 
 The five leaf blocks are hand-written SPICE subcircuits in design/, one a file, on 1.8 V devices of the kit.
-design/column.spice wires them with estimated wire loads and is included by the testbenches.
+design/column.spice wires them and is included by the testbenches.
 
 | Block | Contents | Ports |
 |---|---|---|
-| ota | NMOS-input folded cascode, common-source output stage, series RC from the output stage's gate to ground | vdd vss inp inn out nbias ncas pbias pcas |
-| integrator | 5 pF cap_mim_m3_1, reset gate, steering, dump and sense gates (lvt, PMOS n-well on vcm), local inverters | vdd vss out sum in vcm sense reset integrate |
+| ota | NMOS-input folded cascode, cascoded common-source output stage, series RC (13.5 pF in eight MIM units) from the output stage's gate to ground | vdd vss inp inn out nbias ncas pbias pcas |
+| integrator | 5 pF cap_mim_m3_1 in four units, 9.8 pF sense load, reset gate, steering gate, dump gates to vcm and to out, sense gates (lvt, PMOS n-well on vcm), local logic | vdd vss out sum in vcm sense reset integrate |
 | mirror | 8 input units and 1 output unit, each a stack of three W = 1 um, L = 20 um devices, lvt cascodes, output steered to sum or vcm | vdd vss iref sum vcm deintegrate ncas |
-| comparator | NMOS preamplifier with res_high_po loads and a 5 mV threshold current, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias |
+| comparator | NMOS preamplifier with res_high_po loads, threshold from a copy of Iref in a res_high_po decoupled by 5 pF, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias iref |
 | bias | beta multiplier with res_high_po and a start-up branch that turns itself off | vdd vss nbias ncas pbias pcas |
 
-The control logic is synthesisable SystemVerilog in logic/. control.sv holds the sequencer, the 8-bit
-counter and the output register, and control_cosim.sv wraps it with one input vector {comp, start, rst_n,
-clk} and one output vector {reset, integrate, deintegrate, valid, overflow, code[7:0]} for ngspice's
-d_cosim. A conversion is 8 clocks of reset, 32 of integration, then de-integration until the comparator
-trips or the count reaches 255, and one done clock. valid drops for the done clock and rises with the new
-code, and code and overflow are held until the next conversion ends.
+In reset the bolometer current flows into the OTA's output through a dump gate, so the output stage already
+sinks it when integration starts and the compensation capacitor takes no charge at that edge. The OTA senses
+the junction in reset and while integrating, and the summing node while de-integrating. The reset gate opens
+with the steering gate's closing and closes only after the steering gate has opened.
+
+The control logic is synthesisable SystemVerilog in logic/. control.sv holds the sequencer, the 9-bit counter,
+the stored 0 K count S and the output register with its clamp, and control_cosim.sv wraps it with one input
+vector {cal, comp, start, rst_n, clk} and one output vector {reset, integrate, deintegrate, valid, overflow,
+code[7:0]} for ngspice's d_cosim. A conversion is 8 clocks of reset, 32 of integration, then de-integration
+until the comparator trips or the count reaches 511, and one done clock.
+
+| Output | Meaning |
+|---|---|
+| code[7:0] | calibrated code clamp(N - S + 4, 0, 255), or after a calibration its raw count, limited to 255 |
+| overflow | the code was clamped at 0 or 255, or the count reached 511 |
+| valid | drops for the done clock and rises with the new code; code and overflow are held until the next conversion ends |
+
+## Layout
+
+layout/core.tcl draws ota, integrator, mirror and bias with Magic's device generators for the kit and its own
+wires, and writes build/gds/{cell}.gds (`make layout`). The OTA's input pair is an ABBA row with dummies at both
+ends, its folding sources of the two sides are interdigitated in a common-centroid array with dummy stacks, and
+its load mirror sits between dummies. The mirror's nine units form a 3x3 array with the output unit in the
+centre inside a ring of dummy units, all in one orientation and wired alike. signoff/core.toml holds the four
+cells to zero DRC errors in KLayout and Magic, an LVS match and their rows on the extraction, at the three
+corners and at two crossings where a block once missed a row.
 
 ## Testbenches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches, conversions at 0.5, 2, 3.5, 0 and 4 K | step_2k, step_3k5, code_0k, code_4k, clipped, power_uw |
+| column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches, a calibration conversion at 0 K, then conversions at 0.5, 2, 3.5, 0 and 4 K | count_0k, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw |
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
-| headroom | bias, OTA and integrator, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level | charge_error_pct, reset_residue_lsb, ota_gain_db_min |
+| headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz |
 | startup | bias block from zero current, supply ramps of 1 us and 100 us | startup_us |
-| noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows, plus the comparator with its latch | noise_mk and each contribution |
+| noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
 | offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
 
-The noise figure is an estimate from .noise at the operating point of each phase. ngspice has no periodic
-noise analysis, and its devices are silent in transient simulation. Python in sigil_ramp/ turns the
-simulator's records into the column, headroom, start-up and noise figures, and tests/ checks it against
-records with known answers.
+The headroom bench reads the integration capacitance from a second integrator block with every switch open,
+so the capacitor is measured as drawn, with its wiring. The noise figure is an estimate from .noise at the
+operating point of each phase. ngspice has no periodic noise analysis, and its devices are silent in transient
+simulation. Python in sigil_ramp/ turns the simulator's records into the column, headroom, start-up, noise and
+crossings figures, and tests/ checks it against records with known answers.
+
+`make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
+pedestal at tt from -40 C to 125 C, outside CI; doc/crossings.md records each run.
 
 ## Use
 
-`make column` builds the control library and runs the staircase at typical, printing the five codes.
-`make test` is the full check: pytest on the measurement routines, then `signoff run` on every
-configuration in signoff/. CI runs `.ci/run`, which calls `make test`.
+`make` builds the control library and the layout. `make column` runs the staircase at typical. `make test`
+is the full check: pytest on the measurement routines, then `signoff run` on every configuration in signoff/.
+CI runs `.ci/run`, which calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (d_cosim and
-vlnggen), Verilator and the SKY130 kit under $PDK_ROOT. The last line of a `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending,
-which CI prints before it runs.
+vlnggen), Verilator, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT. The last line of a
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending, which CI prints before it runs.
 
 Design failures met on the way, each with its cause and fix, are in doc/failures/. The design review table
 is doc/design_review.rst.
