@@ -11,22 +11,26 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
 }
 
 proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    square metal2 $x $y 0.2
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.15
 }
 
 proc mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    square locali $x $y 0.085
+    square metal1 $x $y 0.145
+    square mcon $x $y 0.085
 }
 
 proc port_label {net layer x1 y1 x2 y2} {
@@ -54,15 +58,15 @@ proc place {cell x y {orientation 0}} {
 }
 
 proc ota_via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    square m2 $x $y 0.19
+    square m3 $x $y 0.2
+    square via2 $x $y 0.14
 }
 
 proc ota_via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    square m3 $x $y 0.2
+    square m4 $x $y 0.2
+    square via3 $x $y 0.16
 }
 
 proc ota_bus {y x1 x2} {
@@ -130,6 +134,22 @@ proc ota_dummy_sheet {x y w l nf pad reach} {
     set top [expr {$y + $w / 2.0 + $pad + 0.23}]
     set bottom [expr {min($y - $w / 2.0 - $pad - 0.23, $reach)}]
     rect m1 $x1 $bottom $x2 [expr {max($top, $reach)}]
+}
+
+# a device between two one-finger dummies of its size, from a left edge; gives its centre and right edge
+proc ota_flanked {cell y left w l nf pad reach} {
+    set half [expr {[ota_strip $nf $l $nf] + 0.145}]
+    set dummy_half [expr {[ota_strip 1 $l 1] + 0.145}]
+    set x_left [expr {$left + $dummy_half}]
+    set x [expr {$x_left + $dummy_half + 0.7 + $half}]
+    set x_right [expr {$x + $half + 0.7 + $dummy_half}]
+    place ${cell}_dummy $x_left $y
+    place $cell $x $y
+    place ${cell}_dummy $x_right $y
+    foreach dummy [list $x_left $x_right] {
+        ota_dummy_sheet $dummy $y $w $l 1 $pad $reach
+    }
+    return [list $x [expr {$x_right + $dummy_half}]]
 }
 
 proc draw_ota {} {
@@ -226,17 +246,8 @@ proc draw_ota {} {
     ota_trunk_bus tail [expr {$row_s + 0.4}] [expr {$x_tail + [ota_strip $tail_units $tail_l $last_odd]}]
     ota_trunk_bus vss [expr {$row_s - 0.4}] [expr {$x_tail + [ota_strip $tail_units $tail_l $last_even]}]
 
-    set sink_half [expr {[ota_strip 2 $sink_l 2] + 0.145}]
-    set sink_dummy_half [expr {[ota_strip 1 $sink_l 1] + 0.145}]
-    set x_sink_left [expr {$x_tail + [ota_strip $tail_units $tail_l $tail_units] + 0.145 + 1.5 + $sink_dummy_half}]
-    set x_sink [expr {$x_sink_left + $sink_dummy_half + 0.7 + $sink_half}]
-    set x_sink_right [expr {$x_sink + $sink_half + 0.7 + $sink_dummy_half}]
-    place ota_sink_dummy $x_sink_left $row_s
-    place ota_sink $x_sink $row_s
-    place ota_sink_dummy $x_sink_right $row_s
-    foreach x [list $x_sink_left $x_sink_right] {
-        ota_dummy_sheet $x $row_s $sink_w $sink_l 1 $npad [expr {$tap_a - 0.2}]
-    }
+    set left [expr {$x_tail + [ota_strip $tail_units $tail_l $tail_units] + 0.145 + 1.5}]
+    lassign [ota_flanked ota_sink $row_s $left $sink_w $sink_l 2 $npad [expr {$tap_a - 0.2}]] x_sink nmos_end
     set y [ota_gate_bar $x_sink $row_s $sink_w $sink_l 2 0 1 1 $npad]
     via1 $x_sink $y
     ota_jog $x_sink $y [expr {$row_s + 2.2}]
@@ -249,20 +260,9 @@ proc draw_ota {} {
     }
     set x_shifted [expr {$x_sink + [ota_strip 2 $sink_l 2]}]
     via1 $x_shifted $row_s
-    set nmos_end [expr {$x_sink_right + $sink_dummy_half}]
 
     # input pair row, ABBA with dummies
-    set pair_half [expr {[ota_strip 4 $pair_l 4] + 0.145}]
-    set pair_dummy_half [expr {[ota_strip 1 $pair_l 1] + 0.145}]
-    set x_pair_left [expr {$x0 + 0.11 + $pair_dummy_half}]
-    set x_pair [expr {$x_pair_left + $pair_dummy_half + 0.7 + $pair_half}]
-    set x_pair_right [expr {$x_pair + $pair_half + 0.7 + $pair_dummy_half}]
-    place ota_pair_dummy $x_pair_left $row_p
-    place ota_pair $x_pair $row_p
-    place ota_pair_dummy $x_pair_right $row_p
-    foreach x [list $x_pair_left $x_pair_right] {
-        ota_dummy_sheet $x $row_p $pair_w $pair_l 1 $npad [expr {$tap_b - 0.2}]
-    }
+    lassign [ota_flanked ota_pair $row_p [expr {$x0 + 0.11}] $pair_w $pair_l 4 $npad [expr {$tap_b - 0.2}]] x_pair pair_end
     foreach k {0 3} {
         set y [ota_gate_bar $x_pair $row_p $pair_w $pair_l 4 $k $k 1 $npad]
         via1 [expr {$x_pair + [ota_finger 4 $pair_l $k]}] $y
@@ -282,7 +282,7 @@ proc draw_ota {} {
 
     # output stage: drive finger then two cascode fingers on one diffusion
     set stage_half [expr {[ota_strip 3 $drive_l 3] + 0.145}]
-    set x_stage [expr {$x_pair_right + $pair_dummy_half + 1.5 + $stage_half}]
+    set x_stage [expr {$pair_end + 1.5 + $stage_half}]
     place ota_stage $x_stage $row_p
     set y [ota_gate_bar $x_stage $row_p $drive_w $drive_l 3 1 2 1 $npad]
     via1 [expr {$x_stage + [ota_strip 3 $drive_l 2]}] $y
