@@ -1,7 +1,7 @@
 .subckt integrator vdd vss out sum in vcm sense reset integrate
 
 * integration capacitor, 5 pF, four equal units of the 50 x 50 plate
-xcint1 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 5.03 pf at tt in all
+xcint1 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 5 pf in all, plate edges add about 1 %
 xcint2 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcint3 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcint4 out sum sky130_fd_pr__cap_mim_m3_1 w=25 l=25
