@@ -33,6 +33,7 @@ output buffers as schematic netlists; signoff labels such runs "on the schematic
 bench is not drawn. The drawn core's rows come from `signoff run signoff/core.toml` of 2026-12-23 (run
 core3), every block of those benches drawn and extracted, verdict SIGNOFF PASS. The column's verdict is
 SIGNOFF OPEN: the model, the logic bench and the flow are not built and stand in signoff/pending.
+`.ci/run` on a clean clone of 2026-12-23 gave the same figures in both configurations.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
