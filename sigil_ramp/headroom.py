@@ -1,4 +1,5 @@
 import argparse
+import collections
 import os
 
 import numpy as np
@@ -31,51 +32,56 @@ def phase_edges(table):
     return first_reset_end[-1], integrate_rise[0], integrate_fall[0], second_reset_end[0]
 
 
-def charge_error(table, integration=INTEGRATION_SECONDS):
-    """Charge error in percent and reset residue in LSB from one reset, integrate, reset record."""
-    time = table["time"]
-    reset_end, rise, fall, second_reset_end = phase_edges(table)
-    held = min(reset_end, rise) - GUARD_SECONDS
-    capacitor = table["v(out)"] - table["v(sum)"]
-    capacitance = waveform.at(time, table["cbench"], held)
-    if capacitance <= 0:
-        raise waveform.WaveformError("bench capacitor value is not positive")
-    swing = waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, held)
-    reference = integration * waveform.at(time, table["ipair"], held)
-    if reference == 0:
-        raise waveform.WaveformError("reference charge is zero")
-    error_pct = 100 * abs(1 - capacitance * abs(swing) / abs(reference))
-    residue = capacitance * abs(waveform.at(time, capacitor, second_reset_end - GUARD_SECONDS) - waveform.at(time, capacitor, held))
-    return error_pct, residue / LSB_COULOMB
+Integration = collections.namedtuple("Integration", "rise fall held capacitance stored current reference")
 
 
-def error_terms(table, integration=INTEGRATION_SECONDS):
-    """Step and other terms of the charge error, in percent of the reference charge.
-
-    The step term is the charge that the pair gives or withholds because the junction leaves its reset level
-    during the integrate phase (the output stage's step, finite gain). The other terms are what the capacitor
-    receives apart from the pair's charge at the junction: switch edges, leakage, the junction's own step and
-    the window.
-    """
+def integration(table, seconds=INTEGRATION_SECONDS):
+    """Edges, capacitance, charge stored over the integrate phase and the reference charge of one record."""
     time = table["time"]
     reset_end, rise, fall, _ = phase_edges(table)
     held = min(reset_end, rise) - GUARD_SECONDS
+    capacitance = waveform.at(time, table["cbench"], held)
+    if capacitance <= 0:
+        raise waveform.WaveformError("bench capacitor value is not positive")
+    capacitor = table["v(out)"] - table["v(sum)"]
+    stored = capacitance * abs(waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, held))
     current = waveform.at(time, table["ipair"], held)
-    reference = integration * current
+    reference = seconds * current
     if reference == 0:
         raise waveform.WaveformError("reference charge is zero")
-    window = (time >= rise) & (time <= fall)
+    return Integration(rise, fall, held, capacitance, stored, current, reference)
+
+
+def charge_error(table, seconds=INTEGRATION_SECONDS):
+    """Charge error in percent and reset residue in LSB from one reset, integrate, reset record."""
+    time = table["time"]
+    record = integration(table, seconds)
+    second_reset_end = phase_edges(table)[3]
+    error_pct = 100 * abs(1 - record.stored / abs(record.reference))
+    capacitor = table["v(out)"] - table["v(sum)"]
+    residue = record.capacitance * abs(waveform.at(time, capacitor, second_reset_end - GUARD_SECONDS)
+                                       - waveform.at(time, capacitor, record.held))
+    return error_pct, residue / LSB_COULOMB
+
+
+def error_terms(table, seconds=INTEGRATION_SECONDS):
+    """Step and other terms of the charge error, in percent of the reference charge.
+
+    The step term is the charge that the pair gives or withholds because the junction leaves its reset level
+    during the integrate phase. The other terms are what the capacitor receives apart from the pair's charge
+    at the junction: switch edges, leakage, the junction's own step and the window.
+    """
+    time = table["time"]
+    record = integration(table, seconds)
+    window = (time >= record.rise) & (time <= record.fall)
     if window.sum() < 2:
         raise waveform.WaveformError("no samples in the integrate phase")
-    inside = np.concatenate(([rise], time[window], [fall]))
-    junction = np.concatenate(([waveform.at(time, table["ipair"], rise)], table["ipair"][window],
-                               [waveform.at(time, table["ipair"], fall)]))
-    delivered = np.trapezoid(junction, inside) + current * (integration - (fall - rise))
-    capacitor = table["v(out)"] - table["v(sum)"]
-    capacitance = waveform.at(time, table["cbench"], held)
-    stored = capacitance * abs(waveform.at(time, capacitor, fall) - waveform.at(time, capacitor, held))
-    step_pct = 100 * abs(delivered - reference) / abs(reference)
-    other_pct = 100 * abs(stored - abs(delivered)) / abs(reference)
+    inside = np.concatenate(([record.rise], time[window], [record.fall]))
+    junction = np.concatenate(([waveform.at(time, table["ipair"], record.rise)], table["ipair"][window],
+                               [waveform.at(time, table["ipair"], record.fall)]))
+    delivered = np.trapezoid(junction, inside) + record.current * (seconds - (record.fall - record.rise))
+    step_pct = 100 * abs(delivered - record.reference) / abs(record.reference)
+    other_pct = 100 * abs(record.stored - abs(delivered)) / abs(record.reference)
     return step_pct, other_pct
 
 
