@@ -56,8 +56,8 @@ end
 let threshold = ($low + $high) / 2
 
 * 40 uS over 1.6 us plus 5 pF move the code by 11.04 LSB per mV of OTA offset;
-* the threshold moves it by one LSB per 1.25 mV about its 80 mV design value
-let offset_lsb = -1 * ($vos_value) * (40e-6 * 1.6e-6 + 5e-12) / 6.25e-15 + (threshold - 0.080) / 1.25e-3
+* the threshold moves it by one LSB per 1.25 mV about its 75 mV design value
+let offset_lsb = -1 * ($vos_value) * (40e-6 * 1.6e-6 + 5e-12) / 6.25e-15 + (threshold - 0.075) / 1.25e-3
 let offset_kelvin = offset_lsb / 53.76
 let vos_mv = ($vos_value) * 1000
 let threshold_mv = threshold * 1000

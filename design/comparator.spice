@@ -11,7 +11,7 @@ xloadminus vdd preamp_minus vss sky130_fd_pr__res_high_po w=0.69 l=318 ; 150 k, 
 xloadplus vdd preamp_plus vss sky130_fd_pr__res_high_po w=0.69 l=318 ; matches loadminus
 xfilter preamp_plus preamp_minus sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 ; noise bandwidth, kickback
 
-* threshold about 80 mV above vcm, the pedestal
+* threshold about 75 mV above vcm, the pedestal
 * a copy of the reference current in a poly resistor sets it, so the pedestal follows r c over the clock
 * period; a beta multiplier current would move it with temperature and corner
 xcopya copy_low iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two mirror units, 250 na

@@ -51,10 +51,10 @@ def main():
     os.makedirs(arguments.out, exist_ok=True)
 
     blocks, blocks_table = simulate(["bench/crossing/crossings.toml", *BLOCK_BENCHES, "-j", arguments.jobs],
-                      os.path.join(arguments.out, "blocks"))
-    column, _ = simulate(["signoff/column.toml", "column", "--corner", "tt", "--at",
-                       "temp=" + ",".join(str(t) for t in TEMPERATURES), "-j", arguments.jobs],
-                      os.path.join(arguments.out, "pedestal"))
+                                    os.path.join(arguments.out, "blocks"))
+    temperatures = "temp=" + ",".join(str(t) for t in TEMPERATURES)
+    column, _ = simulate(["signoff/column.toml", "column", "--corner", "tt", "--at", temperatures, "-j", arguments.jobs],
+                         os.path.join(arguments.out, "pedestal"))
 
     lines = [f"Run of {datetime.date.today().isoformat()}: ota, integrator, mirror and bias extracted from their layout, the comparator as schematic.", "",
              blocks_table, "", "| Row | Where | Value | Unit |", "|---|---|---|---|"]
