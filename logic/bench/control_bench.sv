@@ -1,0 +1,193 @@
+module control_bench;
+
+  timeunit 1ns;
+  timeprecision 100ps;
+
+  localparam int FullCount = 511;
+  localparam int ResetClocks = 2;
+  localparam int SettleClocks = 3;
+  localparam int ClockLimit = 200000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic       comp = 1'b0;
+  logic       cal = 1'b0;
+  logic       reset, integrate, deintegrate, valid, overflow;
+  logic [7:0] code;
+
+  int trip_count = FullCount;
+  int decisions = 0;
+  int vectors = 0;
+  int checks = 0;
+  int failures = 0;
+  int clock = 0;
+
+  control dut (.*);
+
+  // 20 MHz
+  always #25 clk = ~clk;
+
+  // behavioural comparator
+  // it decides in the low half of each de-integration clock, so decision k is sampled on rising
+  // edge k after deintegrate rose; a count of 511 is a conversion that never trips
+  always @(negedge clk) begin
+    if (deintegrate) begin
+      decisions <= decisions + 1;
+      comp <= trip_count < FullCount && decisions + 1 >= trip_count;
+    end else begin
+      decisions <= 0;
+      comp <= 1'b0;
+    end
+  end
+
+  task automatic check(string name, int actual, int expected);
+    checks++;
+    if (actual != expected) begin
+      failures++;
+      $display("fail: vector %0d clock %0d: %s %0d, expected %0d", vectors, clock, name, actual, expected);
+    end
+  endtask
+
+  task automatic check_outputs(int code_expected, int valid_expected, int overflow_expected);
+    check("code", int'(code), code_expected);
+    check("valid", int'(valid), valid_expected);
+    check("overflow", int'(overflow), overflow_expected);
+  endtask
+
+  // asynchronous reset in the low half of a clock
+  task automatic apply_reset(int code_expected, int valid_expected, int overflow_expected);
+    rst_n = 1'b0;
+    #1;
+    check_outputs(code_expected, valid_expected, overflow_expected);
+    repeat (ResetClocks) begin
+      @(posedge clk);
+      clock++;
+    end
+    @(negedge clk);
+    rst_n = 1'b1;
+    start = 1'b0;
+    repeat (SettleClocks) begin
+      @(posedge clk);
+      clock++;
+      #1;
+      check_outputs(code_expected, valid_expected, overflow_expected);
+      check("reset", int'(reset), 1);
+      check("integrate", int'(integrate), 0);
+      check("deintegrate", int'(deintegrate), 0);
+    end
+  endtask
+
+  task automatic idle(string event_name, int at, int code_expected, int valid_expected,
+                      int overflow_expected);
+    clock = 0;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (at) begin
+      @(posedge clk);
+      clock++;
+      @(negedge clk);
+    end
+    if (event_name == "reset") apply_reset(code_expected, valid_expected, overflow_expected);
+    else check_outputs(code_expected, valid_expected, overflow_expected);
+  endtask
+
+  // clock counts rising edges from the one that samples start
+  task automatic convert(int count, int calibrating, string event_name, int at, int finish,
+                         int code_expected, int valid_expected, int overflow_expected);
+    logic [7:0] code_held;
+    logic       valid_held, overflow_held;
+
+    @(negedge clk);
+    start = 1'b1;
+    cal = calibrating[0];
+    trip_count = count;
+    code_held = code;
+    valid_held = valid;
+    overflow_held = overflow;
+    @(posedge clk);
+    clock = 0;
+
+    forever begin
+      @(negedge clk);
+      start = 1'b0;
+      if (clock == at) begin
+        case (event_name)
+          "start": begin
+            start = 1'b1;
+            cal = !calibrating[0];
+          end
+          "cal": cal = !calibrating[0];
+          "reset": begin
+            apply_reset(code_expected, valid_expected, overflow_expected);
+            return;
+          end
+          default: ;
+        endcase
+      end
+      @(posedge clk);
+      clock++;
+      #1;
+      if (clock <= finish) begin
+        check("code", int'(code), int'(code_held));
+        check("overflow", int'(overflow), int'(overflow_held));
+        check("valid", int'(valid), clock == finish ? 0 : int'(valid_held));
+      end else begin
+        check_outputs(code_expected, valid_expected, overflow_expected);
+        return;
+      end
+    end
+  endtask
+
+  initial begin
+    string path, line, operation, event_name;
+    int file, fields, count, calibrating, at, finish;
+    int code_expected, valid_expected, overflow_expected;
+
+    if (!$value$plusargs("vectors=%s", path)) begin
+      $display("bench: no +vectors= file given");
+      $finish;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("bench: cannot open %s", path);
+      $finish;
+    end
+
+    // power-up reset
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b1;
+
+    while ($fgets(line, file) > 0) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      fields = $sscanf(line, "%s %d %d %s %d %d %d %d %d", operation, count, calibrating, event_name, at,
+                       finish, code_expected, valid_expected, overflow_expected);
+      vectors++;
+      if (fields != 9) begin
+        $display("bench: vector %0d unreadable", vectors);
+        $finish;
+      end
+      if (operation == "convert")
+        convert(count, calibrating, event_name, at, finish, code_expected, valid_expected,
+                overflow_expected);
+      else if (operation == "idle")
+        idle(event_name, at, code_expected, valid_expected, overflow_expected);
+      else begin
+        $display("bench: vector %0d has unknown operation %s", vectors, operation);
+        $finish;
+      end
+    end
+
+    $display("bench: %0d vectors, %0d checks, %0d failures", vectors, checks, failures);
+    $finish;
+  end
+
+  // a conversion that hangs ends the run without the summary line
+  initial begin
+    repeat (ClockLimit) @(posedge clk);
+    $display("bench: clock limit of %0d reached", ClockLimit);
+    $finish;
+  end
+
+endmodule
