@@ -24,6 +24,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.50
 
+# clock tree
+# With the whole buffer list the tree builder chose clkbuf_16 throughout and
+# drew more than the registers. Small buffers serve 40 sinks at 20 MHz.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
