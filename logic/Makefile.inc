@@ -1,4 +1,4 @@
-LOGIC_SOURCES := logic/control_cosim.sv logic/control.sv
+LOGIC_SOURCES := logic/control_cosim.sv logic/control.sv logic/cells/sky130_fd_sc_hd__dlclkp_1.sv
 LOGIC_TOP := control_cosim
 LOGIC_WORK := build/logic-cosim
 LOGIC_COSIM := build/control_cosim.so

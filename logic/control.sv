@@ -110,11 +110,25 @@ module control (
     end
   end
 
+  // output register clock
+  // The output register loads only on the clock that ends de-integration
+  // and on the done clock, so its clock is gated off at every other edge
+  // to save the clock-pin power of its 19 registers.
+  logic output_load, output_clk;
+
+  assign output_load = (phase == Deintegrate && phase_next == Done) || phase == Done;
+
+  sky130_fd_sc_hd__dlclkp_1 output_gate (
+      .CLK (clk),
+      .GATE(output_load),
+      .GCLK(output_clk)
+  );
+
   // output register
   // valid drops for the done clock and rises with the new code, so every
   // conversion end shows as one rising edge of valid. A calibration
   // conversion stores its raw count and outputs it, limited to 255.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge output_clk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= '0;
       overflow <= 1'b0;
