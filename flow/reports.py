@@ -70,3 +70,63 @@ def worst(figures):
     if not figures:
         raise ReportError("no corner reported")
     return min(figures.values())
+
+
+def power_groups(text):
+    """Sequential, combinational and clock power in W from report_power."""
+    total = total_power(text)
+    groups = {}
+    for name in ("Sequential", "Combinational", "Clock", "Macro", "Pad"):
+        rows = re.findall(rf"^{name}\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$",
+                          text, re.MULTILINE)
+        if len(rows) != 1:
+            raise ReportError(f"expected one {name} row in report_power, found {len(rows)}")
+        groups[name.lower()] = float(rows[0][3])
+    if abs(sum(groups.values()) - total) > 1e-3 * abs(total) + 1e-15:
+        raise ReportError("report_power groups do not add up to the total")
+    return {name: groups[name] for name in ("sequential", "combinational", "clock")}
+
+
+def pin_annotation(text):
+    """Pins given an activity by read_vcd, and pins left without one."""
+    read = re.findall(r"^Annotated (\d+) pin activities\.\s*$", text, re.MULTILINE)
+    dumped = re.findall(r"^vcd\s+(\d+)\s*$", text, re.MULTILINE)
+    missing = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
+    if len(read) != 1 or len(dumped) != 1 or len(missing) != 1:
+        raise ReportError("no single read_vcd count and activity annotation table")
+    if read[0] != dumped[0]:
+        raise ReportError(f"read_vcd annotated {read[0]} pins and the annotation report lists {dumped[0]}")
+    return int(dumped[0]), int(missing[0])
+
+
+def register_annotation(text, least):
+    """Register outputs whose activity came from the dump, and all register outputs.
+
+    Fewer than the fraction least of the register outputs annotated is an error.
+    """
+    found = re.findall(r"^register outputs annotated (\d+) of (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"expected one register annotation line, found {len(found)}")
+    annotated, total = (int(value) for value in found[0])
+    if total == 0 or annotated > total:
+        raise ReportError(f"register annotation {annotated} of {total} is not a count")
+    if annotated < least * total:
+        raise ReportError(f"the dump gave an activity to {annotated} of {total} register outputs")
+    return annotated, total
+
+
+def activity_failures(text):
+    """Failures from the activity bench's log, which must end with its summary."""
+    listed = len(re.findall(r"^fail: ", text, re.MULTILINE))
+    lines = re.findall(r"^activity bench: .*$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise ReportError(f"{len(lines)} summary lines in the activity bench log, expected 1")
+    match = re.fullmatch(r"activity bench: (\d+) conversions, (\d+) failures\s*", lines[0])
+    if not match:
+        raise ReportError(f"activity bench stopped: {lines[0].strip()}")
+    conversions, failures = (int(value) for value in match.groups())
+    if conversions == 0:
+        raise ReportError("activity bench ran no conversion")
+    if failures != listed:
+        raise ReportError(f"activity bench summary gives {failures} failures, the log lists {listed}")
+    return failures

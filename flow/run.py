@@ -8,13 +8,18 @@ import reports
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
-LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lib")
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
+LIBERTY = os.path.join(PDK, "lib")
+CELL_MODELS = [os.path.join(PDK, "verilog", name) for name in ("primitives.v", "sky130_fd_sc_hd.v")]
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v28.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 THREADS = 3
+BENCH = "activity_bench"
+BENCH_SCOPE = "activity_bench/dut"
+REGISTER_ANNOTATION = 0.9
 
 
 def fail(message):
@@ -40,19 +45,60 @@ def run_flow(work):
         fail(f"the flow stopped with status {result.returncode}, see {log}")
 
 
-def run_report(name, liberty, results, work):
+def run_logged(command, folder, log_name):
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    if result.returncode != 0:
+        fail(f"{os.path.basename(command[0])} stopped with status {result.returncode}, see {log}")
+    return reports.read(log)
+
+
+def run_activity(results, work):
+    """Simulate the routed netlist with the kit's cell models and return its dump."""
+    folder = os.path.join(work, "activity")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    netlist = os.path.join(results, "6_final.v")
+    for path in [netlist] + CELL_MODELS:
+        if not os.path.isfile(path):
+            fail(f"missing {path}")
+    for name in ("iverilog", "vvp"):
+        if not shutil.which(name):
+            fail(f"{name} is not on PATH")
+
+    # the cell models need FUNCTIONAL, and UNIT_DELAY for their flip-flops
+    run_logged(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", f"{BENCH}.vvp", "-s", BENCH,
+                os.path.join(FLOW, f"{BENCH}.sv"), netlist] + CELL_MODELS, folder, "build.log")
+    dump = os.path.join(folder, "activity.vcd")
+    text = run_logged(["vvp", "-n", f"{BENCH}.vvp", f"+vcd={dump}"], folder, "bench.log")
+    failures = reports.activity_failures(text)
+    if failures:
+        fail(f"the activity bench found {failures} failures, see {os.path.join(folder, 'bench.log')}")
+
+    if not os.path.isfile(dump) or os.path.getsize(dump) == 0:
+        fail(f"the activity bench wrote no dump at {dump}")
+    with open(dump) as handle:
+        _, _, body = handle.read().partition("$enddefinitions")
+    if not body or "\n#" not in body:
+        fail(f"{dump} holds no value changes")
+    return dump
+
+
+def run_report(name, liberty, results, work, script="report.tcl", **extra):
     environment = dict(os.environ)
     environment.update(
         REPORT_LIBERTY=os.path.join(LIBERTY, liberty),
         REPORT_ODB=os.path.join(results, "6_final.odb"),
         REPORT_SPEF=os.path.join(results, "6_final.spef"),
         REPORT_SDC=os.path.join(FLOW, "constraint.sdc"),
+        **extra,
     )
     for key in ("REPORT_LIBERTY", "REPORT_ODB", "REPORT_SPEF"):
         if not os.path.isfile(environment[key]):
             fail(f"missing {environment[key]}")
     output = os.path.join(work, f"sta_{name}.rpt")
-    command = ["openroad", "-exit", "-no_init", "-threads", str(THREADS), os.path.join(FLOW, "report.tcl")]
+    command = ["openroad", "-exit", "-no_init", "-threads", str(THREADS), os.path.join(FLOW, script)]
     with open(output, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
     if result.returncode != 0:
@@ -89,7 +135,13 @@ def main():
             text = run_report(corner, liberty, results, work)
             setup[corner] = reports.worst_slack(text, "max")
             hold[corner] = reports.worst_slack(text, "min")
-        power = reports.total_power(run_report("typical", TYPICAL, results, work))
+
+        dump = run_activity(results, work)
+        text = run_report("power", TYPICAL, results, work, "power.tcl", REPORT_VCD=dump, REPORT_SCOPE=BENCH_SCOPE)
+        pins, unannotated = reports.pin_annotation(text)
+        annotated, registers = reports.register_annotation(text, REGISTER_ANNOTATION)
+        power = reports.total_power(text)
+        groups = reports.power_groups(text)
     except reports.ReportError as error:
         fail(str(error))
 
@@ -101,7 +153,14 @@ def main():
     print(f"route_violations = {route}")
     print(f"antenna_violations = {antenna}")
     print(f"violations = {route + antenna}")
+    print(f"annotated_pins = {pins}")
+    print(f"unannotated_pins = {unannotated}")
+    print(f"annotated_register_outputs = {annotated}")
+    print(f"register_outputs = {registers}")
     print(f"power_uw = {power * 1e6:.3f}")
+    for group, value in groups.items():
+        print(f"power_{group}_uw = {value * 1e6:.3f}")
+    print(f"flow: finished with reports in {time.monotonic() - start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -60,3 +60,51 @@ def test_missing_report_raises(tmp_path):
 def test_no_corner_raises():
     with pytest.raises(reports.ReportError):
         reports.worst({})
+
+
+def test_activity_power_read():
+    text = case("flow_power_activity.rpt")
+    assert reports.total_power(text) == pytest.approx(3.719866e-05)
+    groups = reports.power_groups(text)
+    assert groups["sequential"] == pytest.approx(1.774246e-05)
+    assert groups["combinational"] == pytest.approx(5.034723e-06)
+    assert groups["clock"] == pytest.approx(1.442148e-05)
+    assert reports.pin_annotation(text) == (866, 0)
+    assert reports.register_annotation(text, 0.9) == (38, 38)
+
+
+def test_sparse_annotation_raises():
+    with pytest.raises(reports.ReportError):
+        reports.register_annotation(case("flow_power_sparse.rpt"), 0.9)
+
+
+def test_truncated_activity_power_raises():
+    text = case("flow_power_truncated.rpt")
+    for parse in (reports.total_power, reports.power_groups):
+        with pytest.raises(reports.ReportError):
+            parse(text)
+
+
+@pytest.mark.parametrize("name", ["flow_power_annotation_truncated.rpt", "flow_power_garbled.rpt"])
+def test_broken_annotation_raises(name):
+    text = case(name)
+    with pytest.raises(reports.ReportError):
+        reports.pin_annotation(text)
+    with pytest.raises(reports.ReportError):
+        reports.register_annotation(text, 0.9)
+
+
+def test_garbled_power_group_raises():
+    with pytest.raises(reports.ReportError):
+        reports.power_groups(case("flow_power_garbled.rpt"))
+
+
+def test_activity_bench_read():
+    assert reports.activity_failures(case("flow_activity_passed.log")) == 0
+    assert reports.activity_failures(case("flow_activity_failed.log")) == 2
+
+
+@pytest.mark.parametrize("name", ["flow_activity_truncated.log", "flow_activity_limit.log"])
+def test_broken_activity_log_raises(name):
+    with pytest.raises(reports.ReportError):
+        reports.activity_failures(case(name))
