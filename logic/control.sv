@@ -87,13 +87,31 @@ module control (
     endcase
   end
 
+  // count register
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) count <= '0;
+    else count <= count_next;
+  end
+
+  // phase register clock
+  // full, calibrating and the switch controls change only with the phase,
+  // so their clock is gated off while the phase holds.
+  logic phase_load, phase_clk;
+
+  assign phase_load = phase_next != phase;
+
+  sky130_fd_sc_hd__dlclkp_1 phase_gate (
+      .CLK (clk),
+      .GATE(phase_load),
+      .GCLK(phase_clk)
+  );
+
   // switch controls are registered from the next phase so they change
   // only on the rising edge and never glitch. Reset stays asserted while
   // idle to hold the capacitor cleared between conversions.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge phase_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= Idle;
-      count       <= '0;
       full        <= 1'b0;
       calibrating <= 1'b0;
       reset       <= 1'b1;
@@ -101,7 +119,6 @@ module control (
       deintegrate <= 1'b0;
     end else begin
       phase       <= phase_next;
-      count       <= count_next;
       full        <= full_next;
       calibrating <= calibrating_next;
       reset       <= phase_next == Idle || phase_next == Clear;
