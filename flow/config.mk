@@ -26,8 +26,9 @@ export PLACE_DENSITY = 0.50
 
 # clock tree
 # With the whole buffer list the tree builder chose clkbuf_16 throughout and
-# drew more than the registers. Small buffers serve 40 sinks at 20 MHz.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+# drew more than the registers. The two smallest buffers drive the 36
+# registers and two clock gates at 20 MHz within the slew and load limits.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
