@@ -1,3 +1,4 @@
+import collections
 import dataclasses
 
 import numpy as np
@@ -168,3 +169,116 @@ def output(count, stored, calibrating):
         return min(count, CODE_MAX), bool(full or count > CODE_MAX), count
     code, clamped = calibrated(count, stored)
     return int(code), bool(full or clamped), stored
+
+
+# linearity
+
+Linearity = collections.namedtuple("Linearity", "inl gain offset worst")
+
+
+def transitions(ideal, code):
+    """Code levels from the second lowest up and the ideal axis where the staircase first reaches each."""
+    ideal = np.asarray(ideal, dtype=float)
+    code = np.asarray(code)
+    if len(ideal) != len(code) or len(ideal) < 3:
+        raise ValueError("ideal and code must be equal records of at least three samples")
+    if np.any(np.diff(ideal) <= 0):
+        raise ValueError("the ideal axis must rise")
+    levels = np.arange(code.min() + 1, code.max() + 1)
+    where = [int(np.argmax(code >= level)) for level in levels]
+    return levels, np.array([(ideal[index - 1] + ideal[index]) / 2 for index in where])
+
+
+def transfer_inl(ideal, code, clamps=(0, CODE_MAX)):
+    """INL in LSB of a code staircase against an ideal code axis, by its end-point line.
+
+    Each transition k lies where the line crosses k - 1/2. A sample held at a clamp or at either end of the
+    staircase counts by its distance from the line wherever the line leaves that code's bin, so a clipped span
+    end reads as INL. A record with fewer than two transitions reads its whole ideal span.
+    """
+    ideal = np.asarray(ideal, dtype=float)
+    code = np.asarray(code)
+    levels, crossing = transitions(ideal, code)
+    if len(levels) < 2:
+        return Linearity(float(ideal[-1] - ideal[0]), 0.0, float(code[0]), float(ideal[-1] - ideal[0]))
+    gain = (levels[-1] - levels[0]) / (crossing[-1] - crossing[0])
+    offset = levels[0] - 0.5 - gain * crossing[0]
+    error = (levels - 0.5) - (gain * crossing + offset)
+    line = gain * ideal + offset
+    held = np.isin(code, clamps) | (code == code.min()) | (code == code.max())
+    held &= np.abs(line - code) > 0.5
+    if held.any():
+        error = np.concatenate((error, code[held] - line[held]))
+    worst = error[np.argmax(np.abs(error))]
+    return Linearity(float(abs(worst)), float(gain), float(offset), float(worst))
+
+
+def calibrated_transfer(kelvin, parameters):
+    """Calibrated codes over a temperature record, after a calibration conversion at 0 K."""
+    stored = raw_count(0.0, parameters)
+    return calibrated(raw_count(kelvin, parameters), stored)[0]
+
+
+def inl(kelvin, parameters):
+    """INL of the calibrated code over a temperature record, against 256 dI / 1 uA."""
+    return transfer_inl(ideal_code(kelvin) + CODE_OFFSET, calibrated_transfer(kelvin, parameters))
+
+
+# agreement with the transistors
+
+def step(parameters, low_kelvin, high_kelvin):
+    """Code step between two conversions after reset, as the transistor bench takes them."""
+    low, high = (int(calibrated(raw_count(kelvin, parameters), DESIGN_STORED)[0]) for kelvin in (low_kelvin, high_kelvin))
+    return high - low
+
+
+def agreement(model_step, low_code, high_code):
+    """Model against transistors on the step from the low conversion to the high one, in LSB."""
+    return abs(model_step - (high_code - low_code))
+
+
+# fixed pattern over columns
+
+SLOPE_LSB_PER_K = 256 * 7e-6 * BOLOMETER_TCR / REFERENCE_AMPS
+
+
+def draw_columns(parameters, ratio_samples, offset_samples, threshold_samples, columns, seed):
+    """Gain, uncalibrated 0 K count, residual after calibration and clipping of many model columns.
+
+    Each column draws its mirror ratio, ota offset and comparator threshold from normal distributions with
+    the spread of the blocks' mismatch samples, and its comparator noise at every decision.
+    """
+    for name, samples in (("ratio", ratio_samples), ("offset", offset_samples), ("threshold", threshold_samples)):
+        if len(samples) < 10:
+            raise ValueError(f"{name}: {len(samples)} mismatch samples, at least 10 needed")
+    rng = np.random.default_rng(seed)
+    ratio_sigma = np.std(ratio_samples, ddof=1) / np.mean(ratio_samples)
+    column = {
+        "mirror_ratio": parameters.mirror_ratio * (1 + ratio_sigma * rng.standard_normal(columns)),
+        "ota_offset": parameters.ota_offset + np.std(offset_samples, ddof=1) * rng.standard_normal(columns),
+        "threshold": parameters.threshold + np.std(threshold_samples, ddof=1) * rng.standard_normal(columns),
+    }
+
+    low, high = (analog_count(kelvin, parameters, **column) for kelvin in (0.5, 3.5))
+    gain = (high - low) / (ideal_code(3.5) - ideal_code(0.5))
+
+    uncalibrated = raw_count(0.0, parameters, rng=rng, **column)
+    stored = raw_count(0.0, parameters, rng=rng, **column)
+    residual = calibrated(raw_count(0.0, parameters, rng=rng, **column), stored)[0] - CODE_OFFSET
+    clipped = calibrated(raw_count(4.0, parameters, rng=rng, **column), stored)[1] | (stored <= 1)
+    return {"gain": gain, "uncalibrated": uncalibrated, "residual": residual, "clipped": clipped}
+
+
+def fixed_pattern(parameters, ratio_samples, offset_samples, threshold_samples, columns, seed):
+    """Gain and offset spread of many model columns drawn from the blocks' mismatch samples."""
+    drawn = draw_columns(parameters, ratio_samples, offset_samples, threshold_samples, columns, seed)
+    gain, uncalibrated, residual = drawn["gain"], drawn["uncalibrated"], drawn["residual"]
+    return {
+        "fpn_columns": float(columns),
+        "fpn_gain_sigma_pct": 100 * float(np.std(gain, ddof=1) / np.mean(gain)),
+        "fpn_offset_sigma_lsb": float(np.std(uncalibrated, ddof=1)),
+        "fpn_offset_sigma_k": float(np.std(uncalibrated, ddof=1)) / SLOPE_LSB_PER_K,
+        "fpn_residual_sigma_lsb": float(np.std(residual, ddof=1)),
+        "fpn_residual_max_lsb": float(np.max(np.abs(residual))),
+        "fpn_clipped_columns": float(np.sum(drawn["clipped"])),
+    }

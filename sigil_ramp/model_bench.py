@@ -1,0 +1,320 @@
+import argparse
+import dataclasses
+import json
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from . import headroom, model, readout, waveform
+
+MISMATCH_SEEDS = tuple(range(101, 131))
+FPN_COLUMNS = 1000
+FPN_SEED = 11
+STEP_KELVIN = 1e-3
+LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/design/(ota|integrator|mirror|comparator|bias)\.spice\s*$", re.M)
+HEADROOM_KELVIN = 4.88
+
+
+class Runner:
+    """ngspice runs in one folder, each a deck of the kit header, the cells and a bench body."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            self.header = handle.read()
+
+    def mismatch_header(self, seed):
+        if ".param MC_MM_SWITCH=0" not in self.header or not re.search(r"seed=\d+", self.header):
+            raise waveform.WaveformError("kit header has no mismatch switch or seed")
+        text = self.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        return re.sub(r"seed=\d+", f"seed={seed}", text)
+
+    def run(self, name, body, header=None):
+        body = LEAF_INCLUDE.sub("", body)
+        body = body.replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        title, _, rest = body.partition("\n")
+        with open(os.path.join(self.folder, f"{name}.header.spice"), "w") as handle:
+            handle.write(header or self.header)
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"{title}\n.include {name}.header.spice\n.include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
+            if not rest.rstrip().endswith(".end"):
+                handle.write("\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+            handle.write(output)
+        if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+            raise waveform.WaveformError(f"ngspice failed on {name}: see {name}.log")
+        return output
+
+    def deck(self, name, path, header=None):
+        if not os.path.exists(path):
+            raise waveform.WaveformError(f"{path}: missing")
+        with open(path) as handle:
+            return self.run(name, handle.read(), header)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+def printed(output, name):
+    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
+    if len(match) != 1:
+        raise waveform.WaveformError(f"expected one line '{name} = number', found {len(match)}")
+    return float(match[0])
+
+
+# ota, capacitor and headroom term
+
+def front_end(runner):
+    output = runner.deck("headroom", "bench/headroom.sp")
+    levels = sorted(int(level) for level in re.findall(r"^ota_gain_db_at_(\d+)mv\s*=", output, re.M))
+    if len(levels) < 3:
+        raise waveform.WaveformError("headroom run printed no ota gain curve")
+    gain = [10 ** (printed(output, f"ota_gain_db_at_{level}mv") / 20) for level in levels]
+    table = waveform.read(runner.path("headroom.dat"),
+                          ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"])
+    record = headroom.integration(table)
+    # junction level from the pair's current, which the bench writes at the bench's own resistors
+    detector = 50e3 * (1 - 0.03 * HEADROOM_KELVIN)
+    conductance = 1 / detector + 1 / 50e3
+    junction = (model.DETECTOR_SOURCE / detector + model.REFERENCE_SOURCE / 50e3 - record.current) / conductance
+    offset = junction - model.VCM
+    measured_loss = 1 - record.stored / abs(record.reference)
+    return {
+        "ota_levels": tuple(level / 1000 for level in levels),
+        "ota_gain": tuple(gain),
+        "capacitance": record.capacitance,
+        "ota_offset": offset,
+        "measured_loss": measured_loss,
+    }
+
+
+def headroom_term(parameters, measured_loss):
+    """The part of the bench's charge error at 1.2 uA that finite gain does not explain."""
+    lossless = model.Parameters(**{**parameters.__dict__, "headroom_loss": 0.0})
+    charge = float(model.integrate(HEADROOM_KELVIN, lossless))
+    reference = model.INTEGRATION_SECONDS * float(model.pair_amps(HEADROOM_KELVIN, model.VCM + parameters.ota_offset))
+    gain_loss = 1 - charge / reference
+    return measured_loss - gain_loss
+
+
+# mirror, comparator
+
+def mirror(runner):
+    return printed(runner.deck("mirror", "bench/mirror.sp"), "ratio")
+
+
+def comparator(runner):
+    output = runner.deck("comparator", "bench/model/comparator.sp")
+    trip = printed(output, "trip_mv") / 1000
+    if abs(trip) > TRIP_RANGE_VOLTS - 1e-3:
+        # no trip level in range: the comparator decides one way whatever its input
+        print(f"note: no comparator trip level within {TRIP_RANGE_VOLTS} V of vcm, delay taken as none")
+        return trip, (1e-9, 1.0), (0.0, 0.0), 0.0
+    overdrive, delay = [], []
+    for volts in OVERDRIVE_VOLTS:
+        table = waveform.read(runner.path(f"delay_{volts}.dat"), ["time", "v(decision)", "v(clock)"])
+        delay.append(decision_delay(table))
+        overdrive.append(float(volts))
+    # the noise bench's body has no title line of its own
+    with open("bench/noise/comparator.sp") as handle:
+        body = "comparator noise at its threshold\n" + handle.read()
+    noise = printed(runner.run("comparator_noise", body), "comparator_noise_uv")
+    return trip, tuple(overdrive), tuple(delay), noise * 1e-6
+
+
+# as set in bench/model/comparator.sp
+TRIP_RANGE_VOLTS = 0.4
+OVERDRIVE_VOLTS = ("3e-6", "1e-5", "3e-5", "1e-4", "3e-4", "1e-3", "3e-3")
+NEXT_EDGE_SECONDS = 100e-9
+
+
+def decision_delay(table):
+    """Delay from the second falling clock edge to the decision; a decision not made by the next
+    rising edge reads as a whole clock, which the model takes as lost."""
+    time = table["time"]
+    high = table["v(clock)"].max()
+    falling = [t for t in waveform.crossings(time, table["v(clock)"], high / 2, -1) if 60e-9 < t < NEXT_EDGE_SECONDS]
+    if len(falling) != 1:
+        raise waveform.WaveformError("no single falling clock edge between 60 and 100 ns")
+    rises = [t for t in waveform.crossings(time, table["v(decision)"], high / 2, +1) if t > falling[0]]
+    before = waveform.at(time, table["v(decision)"], falling[0])
+    if before > high / 2:
+        raise waveform.WaveformError("decision already high before the edge under test")
+    if not rises or rises[0] > NEXT_EDGE_SECONDS:
+        return model.CLOCK_SECONDS
+    return rises[0] - falling[0]
+
+
+# mismatch of the blocks that set gain and offset, one column a seed
+# Each device under mismatch carries its own model copy, so one column a run keeps memory small. The
+# comparator is swept in a run of its own because the ota and integrator need gmin stepping at every point
+# of a dc sweep.
+
+FRONT_END_DECK = """mismatch of mirror ratio and ota offset
+vsupply vdd 0 {vdd}
+vvcm vcm 0 0.9
+vdet det 0 1.25
+vref ref 0 0.55
+xbias vdd 0 nbias ncas pbias pcas bias
+iref vdd irefsource 1u
+viref irefsource iref 0
+xmirror vdd 0 iref mirror_out vcm vdd ncas mirror
+vmirror mirror_out 0 0.9
+rdet det in 50k
+rref in ref 50k
+xota vdd 0 vcm sense out nbias ncas pbias pcas ota
+xintegrator vdd 0 out sum in vcm sense vdd 0 integrator
+
+.control
+set num_threads=1
+op
+let ratio = -i(vmirror) / i(viref)
+echo "ratio = $&ratio"
+let vos = v(in) - v(vcm)
+echo "vos = $&vos"
+.endc
+.end
+"""
+
+COMPARATOR_DECK = """mismatch of the comparator threshold
+vsupply vdd 0 {vdd}
+vvcm vcm 0 0.9
+vlevel level 0 0.975
+xbias vdd 0 nbias ncas pbias pcas bias
+iref vdd iref 1u
+xmirror vdd 0 iref mirror_out vcm 0 ncas mirror
+vmirror mirror_out 0 0.9
+xcomparator vdd 0 level vcm vdd decision nbias pbias iref comparator
+
+.control
+set num_threads=1
+
+* preamplifier balance against the input level, latch held in reset
+dc vlevel 0.7 1.1 0.002
+set wr_singlescale
+set wr_vecnames
+wrdata balance.dat v(xcomparator.preamp_plus,xcomparator.preamp_minus)
+.endc
+.end
+"""
+
+
+def mismatch(runner):
+    ratio, offset, threshold = [], [], []
+    for seed in MISMATCH_SEEDS:
+        output = runner.run(f"front_end_{seed}", FRONT_END_DECK, runner.mismatch_header(seed))
+        ratio.append(printed(output, "ratio"))
+        offset.append(printed(output, "vos"))
+        if os.path.exists(runner.path("balance.dat")):
+            os.remove(runner.path("balance.dat"))
+        runner.run(f"comparator_{seed}", COMPARATOR_DECK, runner.mismatch_header(seed))
+        table = waveform.read(runner.path("balance.dat"), min_rows=100)
+        os.replace(runner.path("balance.dat"), runner.path(f"balance_{seed}.dat"))
+        threshold.append(balance_level(table) - model.VCM)
+    return np.array(ratio), np.array(offset), np.array(threshold)
+
+
+def balance_level(table):
+    """The input level where the preamplifier's outputs balance, from a sweep."""
+    level, balance = (table[name] for name in list(table)[:2])
+    crossing = np.concatenate((waveform.crossings(level, balance, 0.0, -1), waveform.crossings(level, balance, 0.0, +1)))
+    if len(crossing) != 1:
+        raise waveform.WaveformError(f"{len(crossing)} balance points in the sweep")
+    return float(crossing[0])
+
+
+# transistor conversions
+
+def transistor_step(runner):
+    runner.deck("conversions", "bench/model/conversions.sp")
+    return conversion_codes(runner.path("conversions.dat"))
+
+
+def conversion_codes(path):
+    """Codes of the 0.5 K and 2 K conversions of a transistor record."""
+    table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + readout.BITS)
+    results = readout.codes(table)
+    if len(results) != 2:
+        raise waveform.WaveformError(f"{len(results)} conversions, expected 2")
+    return results[0].code, results[1].code
+
+
+def load(path):
+    """Parameters and mismatch samples written by an earlier run of this bench."""
+    if not os.path.exists(path):
+        raise waveform.WaveformError(f"{path}: missing")
+    with open(path) as handle:
+        try:
+            saved = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise waveform.WaveformError(f"{path}: {error}") from None
+    samples = [np.array(saved.pop(name)) for name in ("mismatch_ratio", "mismatch_offset", "mismatch_threshold")]
+    fields = {name: tuple(value) if isinstance(value, list) else value for name, value in saved.items()}
+    return model.Parameters(**fields), samples
+
+
+def record(arguments):
+    """Long records on the parameters of an earlier run: fine linearity and many columns."""
+    parameters, samples = load(arguments.parameters)
+    kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
+    linearity = model.inl(kelvin, parameters)
+    print(f"points = {len(kelvin)}")
+    waveform.emit("inl_lsb", linearity.inl)
+    waveform.emit("gain_error_pct", 100 * (linearity.gain - 1))
+    for name, value in model.fixed_pattern(parameters, *samples, arguments.columns, FPN_SEED).items():
+        waveform.emit(name, value)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--columns", type=int, default=FPN_COLUMNS)
+    parser.add_argument("--step-mk", type=float, default=1000 * STEP_KELVIN)
+    parser.add_argument("--parameters", help="parameters.json of an earlier run, for long records")
+    arguments = parser.parse_args()
+    if arguments.parameters:
+        record(arguments)
+        return
+    runner = Runner(waveform.run_folder())
+
+    figures = front_end(runner)
+    measured_loss = figures.pop("measured_loss")
+    trip, overdrive, delay, noise = comparator(runner)
+    parameters = model.Parameters(mirror_ratio=mirror(runner), threshold=trip, overdrive=overdrive,
+                                  delay=delay, comparator_noise=noise, **figures)
+    parameters.headroom_loss = headroom_term(parameters, measured_loss)
+    ratio, offset, threshold = mismatch(runner)
+    with open(runner.path("parameters.json"), "w") as handle:
+        json.dump({**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
+                   "mismatch_offset": offset.tolist(), "mismatch_threshold": threshold.tolist()}, handle, indent=1)
+
+    kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
+    linearity = model.inl(kelvin, parameters)
+    fpn = model.fixed_pattern(parameters, ratio, offset, threshold, arguments.columns, FPN_SEED)
+    model_step = model.step(parameters, 0.5, 2.0)
+    code_0p5k, code_2k = transistor_step(runner)
+
+    print("note: parameters from block runs at this corner, transistor conversions at 0.5 and 2 K in the same run")
+    waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)
+    waveform.emit("ota_offset_mv", 1000 * parameters.ota_offset)
+    waveform.emit("ota_gain_db_min", 20 * np.log10(min(parameters.ota_gain)))
+    waveform.emit("headroom_term_pct", 100 * parameters.headroom_loss)
+    waveform.emit("mirror_ratio", parameters.mirror_ratio)
+    waveform.emit("threshold_mv", 1000 * parameters.threshold)
+    waveform.emit("comparator_noise_uv", 1e6 * parameters.comparator_noise)
+    waveform.emit("count_0k", float(model.raw_count(0.0, parameters)))
+    waveform.emit("gain_error_pct", 100 * (linearity.gain - 1))
+    waveform.emit("inl_lsb", linearity.inl)
+    waveform.emit("model_step_2k", model_step)
+    waveform.emit("transistor_step_2k", code_2k - code_0p5k)
+    waveform.emit("agreement_lsb", model.agreement(model_step, code_0p5k, code_2k))
+    for name, value in fpn.items():
+        waveform.emit(name, value)
+
+
+if __name__ == "__main__":
+    waveform.main_guard(main)
