@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 
 import numpy as np
@@ -142,3 +144,15 @@ def test_inl_counts_a_flat_start():
 
 def test_inl_of_a_dead_transfer_is_the_span():
     assert model.transfer_inl(IDEAL_SPAN, np.full(len(IDEAL_SPAN), 4)).inl == pytest.approx(244.0)
+
+
+def test_saved_parameters_round_trip_and_truncation(tmp_path):
+    samples = {"mismatch_ratio": [0.125] * 10, "mismatch_offset": [0.0] * 10, "mismatch_threshold": [0.075] * 10}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({**dataclasses.asdict(model.IDEAL), **samples}))
+    parameters, loaded = model_bench.load(str(path))
+    assert parameters == model.IDEAL
+    assert [len(sample) for sample in loaded] == [10, 10, 10]
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(waveform.WaveformError):
+        model_bench.load(str(path))

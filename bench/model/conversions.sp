@@ -5,7 +5,7 @@ whole column, conversions at 0.5 and 2 K for the model's agreement, logic in d_c
 
 .param tclk=50n
 * slot starts, each slot long enough for the longest conversion expected in it
-.param t0=1u t1=8.5u tstop=21.5u
+.param t0=1u t1=10u tstop=23.5u
 
 * supplies
 * vdd_logic feeds the clock and control buffers, so they stay out of the column's power
@@ -66,7 +66,7 @@ xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_
 
 .control
 set num_threads=1
-tran 5n 21.5u
+tran 5n 23.5u
 set wr_singlescale
 set wr_vecnames
 wrdata conversions.dat v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source)
