@@ -46,8 +46,8 @@ what will cover it.
      - A pedestal from a comparator threshold above vcm, now about 64 LSB with a calibration conversion (RV-2).
        The model clips at 0 and 255.
      - column prints count_0k, code_0k and code_4k at every corner, and the row span_unclipped fails a clamped
-       end. The INL test on a clipped transfer comes with the model.
-     - built; the INL test is not built
+       end. tests/test_model.py feeds the INL routine a transfer clipped by 2 LSB and reads 2.0 LSB.
+     - done; inl 0.057, 0.046 and 0.049 LSB at tt, ss_cold and ff_hot (run column5)
    * - DR-4
      - The kit's nfet bins end at L = 20.2 um. A single 125 nA unit mismatches by 1.2 % at 27 C and 1.5 % at
        -40 C, so the ratio misses the 0.8 % row.
@@ -60,15 +60,17 @@ what will cover it.
        charge injection, the threshold, the late count and quantization.
      - Eats a margin.
      - The model's 2 K step is compared with the transistors' step from conversions at 0.5 and 2 K.
-     - The model bench and the test of its agreement routine.
-     - open, comes with the model
+     - The model bench at tt, ss_cold and ff_hot, with the transistor conversions in the same run.
+       tests/test_model.py: 5 LSB added to both codes changes nothing, swapped codes fail.
+     - done; 0, 0 and 1 LSB (run column5)
    * - DR-6
      - The logic in d_cosim draws no supply current, so power_uw reads about 106 uW while the column with
        logic draws about 136 uW.
      - Misreports a row.
      - A stretch row prints the flow's logic power, and the locked goal holds the sum to 180 uW.
-     - The flow bench and the goal column_power_uw.
-     - open, comes with the flow
+     - The flow bench prints power_uw from a gate-level simulation of back-to-back conversions, and the goal
+       column_power_uw adds it to the column's analog power.
+     - done; 87.0 plus 28.3 uW, 115.3 uW at tt (run column5)
    * - DR-7
      - The noise table used the 2 K slope. At the 0 K slope the sum is 6.1 mK, and the OTA's low-frequency
        noise depended on an unstated lower limit.
@@ -190,5 +192,6 @@ what will cover it.
      - Breaks the power goal.
      - Analog held to 130 uW; logic budget 40 uW, with a gated clock for the registers that load once per
        conversion if the flow's power exceeds it.
-     - power at tt; the flow's power; the goal column_power_uw.
-     - analog 87.0 uW (run column3); the flow is not built
+     - power at tt; the flow's power from simulated activity; the goal column_power_uw.
+     - done; the output register, S and the phase register take gated clocks, logic 28.3 uW, column
+       115.3 uW at tt (run column5)

@@ -31,7 +31,8 @@ class Runner:
         text = self.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         return re.sub(r"seed=\d+", f"seed={seed}", text)
 
-    def run(self, name, body, header=None):
+    def start(self, name, body, header=None):
+        """Write the deck and start ngspice on it; finish() collects the run."""
         body = LEAF_INCLUDE.sub("", body)
         body = body.replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
         title, _, rest = body.partition("\n")
@@ -42,22 +43,35 @@ class Runner:
             handle.write(f"{title}\n.include {name}.header.spice\n.include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
             if not rest.rstrip().endswith(".end"):
                 handle.write("\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(output)
-        if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+        log = open(os.path.join(self.folder, f"{name}.log"), "w")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        return name, process, log
+
+    def finish(self, started):
+        name, process, log = started
+        process.wait()
+        log.close()
+        with open(os.path.join(self.folder, f"{name}.log")) as handle:
+            output = handle.read()
+        if process.returncode != 0 or re.search(r"^\s*Error", output, re.M):
             raise waveform.WaveformError(f"ngspice failed on {name}: see {name}.log")
         return output
 
+    def run(self, name, body, header=None):
+        return self.finish(self.start(name, body, header))
+
     def deck(self, name, path, header=None):
-        if not os.path.exists(path):
-            raise waveform.WaveformError(f"{path}: missing")
-        with open(path) as handle:
-            return self.run(name, handle.read(), header)
+        return self.run(name, read_deck(path), header)
 
     def path(self, name):
         return os.path.join(self.folder, name)
+
+
+def read_deck(path):
+    if not os.path.exists(path):
+        raise waveform.WaveformError(f"{path}: missing")
+    with open(path) as handle:
+        return handle.read()
 
 
 def printed(output, name):
@@ -230,9 +244,6 @@ def balance_level(table):
 
 # transistor conversions
 
-def transistor_step(runner):
-    runner.deck("conversions", "bench/model/conversions.sp")
-    return conversion_codes(runner.path("conversions.dat"))
 
 
 def conversion_codes(path):
@@ -280,23 +291,31 @@ def main():
         record(arguments)
         return
     runner = Runner(waveform.run_folder())
+    # the transistor conversions take longest, so they run beside the block runs
+    conversions = runner.start("conversions", read_deck("bench/model/conversions.sp"))
 
-    figures = front_end(runner)
-    measured_loss = figures.pop("measured_loss")
-    trip, overdrive, delay, noise = comparator(runner)
-    parameters = model.Parameters(mirror_ratio=mirror(runner), threshold=trip, overdrive=overdrive,
-                                  delay=delay, comparator_noise=noise, **figures)
-    parameters.headroom_loss = headroom_term(parameters, measured_loss)
-    ratio, offset, threshold = mismatch(runner)
-    with open(runner.path("parameters.json"), "w") as handle:
-        json.dump({**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
-                   "mismatch_offset": offset.tolist(), "mismatch_threshold": threshold.tolist()}, handle, indent=1)
+    try:
+        figures = front_end(runner)
+        measured_loss = figures.pop("measured_loss")
+        trip, overdrive, delay, noise = comparator(runner)
+        parameters = model.Parameters(mirror_ratio=mirror(runner), threshold=trip, overdrive=overdrive,
+                                      delay=delay, comparator_noise=noise, **figures)
+        parameters.headroom_loss = headroom_term(parameters, measured_loss)
+        ratio, offset, threshold = mismatch(runner)
+        with open(runner.path("parameters.json"), "w") as handle:
+            saved = {**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
+                     "mismatch_offset": offset.tolist(), "mismatch_threshold": threshold.tolist()}
+            json.dump(saved, handle, indent=1)
 
-    kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
-    linearity = model.inl(kelvin, parameters)
-    fpn = model.fixed_pattern(parameters, ratio, offset, threshold, arguments.columns, FPN_SEED)
-    model_step = model.step(parameters, 0.5, 2.0)
-    code_0p5k, code_2k = transistor_step(runner)
+        kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
+        linearity = model.inl(kelvin, parameters)
+        fpn = model.fixed_pattern(parameters, ratio, offset, threshold, arguments.columns, FPN_SEED)
+        model_step = model.step(parameters, 0.5, 2.0)
+    except BaseException:
+        conversions[1].kill()
+        raise
+    runner.finish(conversions)
+    code_0p5k, code_2k = conversion_codes(runner.path("conversions.dat"))
 
     print("note: parameters from block runs at this corner, transistor conversions at 0.5 and 2 K in the same run")
     waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)

@@ -27,34 +27,39 @@ offset and its corner's pedestal error as well.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column3), with ota,
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column5), with ota,
 integrator, mirror and bias extracted from their layout (capacitance only) and the comparator and the logic's
 output buffers as schematic netlists; signoff labels such runs "on the schematic" because one block of the
 bench is not drawn. The drawn core's rows come from `signoff run signoff/core.toml` of 2026-12-23 (run
-core3), every block of those benches drawn and extracted, verdict SIGNOFF PASS. The column's verdict is
-SIGNOFF OPEN: the model, the logic bench and the flow are not built and stand in signoff/pending.
-`.ci/run` on a clean clone of 2026-12-23 gave the same figures in both configurations.
+core3), every block of those benches drawn and extracted. Both end SIGNOFF PASS, and signoff/pending is
+empty. `.ci/run` on a clean clone of 2026-12-23 gave the same figures in both configurations.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column3 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column3 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column3 | met |
-| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column3 | met; the logic's share is open |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column5 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column5 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column5 | met |
+| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column5 | met |
 | gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core3 | met |
 | headroom | at most 0.5 % | 0.098 % at -40 C, 0.222 % at 125 C | headroom extracted, ss_cold, core3 | met |
 | headroom_crossing (project) | at most 0.5 % | 0.250 % | headroom extracted, ff 1.62 V 125 C low passives, core3 | met |
-| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column3 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column3 | met |
+| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column5 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column5 | met |
 | ota_stability | at least 60 deg | 61.8 to 71.7 deg | ota_loop extracted, three states, five corners, core3 | met, least in reset at ss 1.62 V -40 C low passives |
 | bias_startup | at most 10 us | 0.101 to 0.261 us | startup extracted, five corners, core3 | met |
-| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column3 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column3 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column3 | met |
-| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column3 | met |
-| inl, model_agreement | 1 LSB, 2 LSB | | model | not built |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | logic, flow | not built |
-| column_power_uw (goal) | at most 180 uW | | column and flow | not built |
+| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column5 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column5 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column5 | met |
+| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column5 | met |
+| inl | at most 1 LSB | 0.057, 0.046, 0.049 LSB | model, tt, ss_cold, ff_hot, column5 | met |
+| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column5 | met |
+| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column5 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column5 | met |
+| setup_slack | at least 0 ns | 9.98 ns (slow corner) | flow, slow and fast, 5 % derate, column5 | met |
+| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column5 | met |
+| route_violations | none | 0 | flow, column5 | met |
+| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column5 | printed |
+| column_power_uw (goal) | at most 180 uW | 115.3 uW | column and flow, tt, column5 | met |
 
 The same run gives these codes, with power over whole conversions. The calibration conversion is the raw
 count; the others are calibrated.
@@ -66,7 +71,7 @@ count; the others are calibrated.
 | ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 144.2 uW |
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column3) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column5) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
 preamplifier's pole (2.85 mK), the comparator with its latch (1.27 mK, the latch alone 0.86 mK), the threshold
 source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK).
@@ -74,7 +79,7 @@ source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
 read 0.157 % and 0.059 % at -40 C and 0.195 % and 0.026 % at 125 C (run core3). At tt and ff_hot, where the
-row does not apply, the other terms read 0.225 % and 0.247 % (run column3), above that budget.
+row does not apply, the other terms read 0.225 % and 0.247 % (run column5), above that budget.
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
 run core3). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
@@ -135,6 +140,9 @@ corners and at two crossings where a block once missed a row.
 | startup | bias block from zero current, supply ramps of 1 us and 100 us | startup_us |
 | noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
 | offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
+| model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K in the same run | inl_lsb, agreement_lsb, count_0k, gain_error_pct, fpn_* |
+| logic | Verilator testbench of control.sv around a behavioural column that trips where the model says, then the Icarus reset test | failures, reset_unknowns |
+| flow | the kit's stock OpenROAD flow on control.sv (sky130hd), timed at the slow and fast Liberty with a 5 % derate, power from a gate-level simulation of back-to-back conversions | setup_slack_ns, hold_slack_ns, violations, power_uw |
 
 The headroom bench reads the integration capacitance from a second integrator block with every switch open,
 so the capacitor is measured as drawn, with its wiring. The noise figure is an estimate from .noise at the
@@ -142,19 +150,52 @@ operating point of each phase. ngspice has no periodic noise analysis, and its d
 simulation. Python in sigil_ramp/ turns the simulator's records into the column, headroom, start-up, noise and
 crossings figures, and tests/ checks it against records with known answers.
 
+The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector temperature to code with
+the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
+trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
+block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
+(run column5), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+calibration of 0.145, 0.158 and 0.136 K, and a residual offset after calibration of 0.33, 0.34 and 0.27 LSB
+sigma. The model's pedestal is 69, 86 and 54 LSB against 69, 86 and 56 from the column bench.
+`make model-records` runs the longer records (linearity at 0.1 mK steps, 100,000 columns), which are
+recorded with their dates in doc/model_records.md.
+
+The logic testbench drives control.sv through normal and calibration conversions, raw counts near 0, 255
+and 511, clamps at both ends, start while busy, reset in every phase and cal changed mid-conversion, and
+compares code, valid and overflow with the model's output register at every clock. The reset test fails on
+any output bit that is x or z after reset, and tests/test_logic.py shows it failing on a copy with overflow
+left out of the reset.
+
+`make flow` runs the flow alone. The logic's power comes from a gate-level simulation of the routed netlist
+over 24 back-to-back conversions at 2 K, read into OpenSTA as switching activity. The output register and
+the stored count take their clock from the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) only on the
+clocks where they load, and the phase register with the switch controls likewise only where the phase
+changes. logic/cells/ holds a behavioural model of that cell for simulation.
+
+Four planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ that signoff
+applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_never_fires | the start-up kick's gate on vss, in the bias netlist and its layout | bias_startup (column) |
+| mirror_output_via | the via from the mirror's output unit to its output cascode left out of the layout | lvs (core) |
+| threshold_turnaround | the threshold copy drains straight into the threshold node, missing its PMOS turnaround | inl (model) |
+| clamp_high_off_by_one | the high clamp compares with >= instead of > | logic_bench |
+
 `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
 pedestal at tt from -40 C to 125 C, outside CI; doc/crossings.md records each run.
 
 ## Use
 
-`make` builds the control library and the layout. `make column` runs the staircase at typical. `make test`
-is the full check: pytest on the measurement routines, then `signoff run` on every configuration in signoff/.
+`make` builds the control library and the layout. `make column` runs the staircase at typical. `make datasheet
+RUN_LABEL=...` draws the datasheet's plots from the last run of column.toml. `make test` is the full check: pytest on the measurement routines, then `signoff run` on every configuration in signoff/.
 CI runs `.ci/run`, which calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (d_cosim and
-vlnggen), Verilator, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT. The last line of a
+vlnggen), Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts
+under $FLOW_HOME, and the SKY130 kit under $PDK_ROOT. Python packages are pinned in requirements.txt. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, which CI prints before it runs.
 
-Design failures met on the way, each with its cause and fix, are in doc/failures/. The design review table
-is doc/design_review.rst.
+The datasheet is doc/datasheet.md. Design failures met on the way, each with its cause and fix, are in
+doc/failures/. The design review table is doc/design_review.rst.

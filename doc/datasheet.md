@@ -1,0 +1,137 @@
+# sigil-ramp column readout
+
+sigil-ramp is one column of a microbolometer readout for SKY130. It converts the skimmed current of a
+bolometer pair into an 8-bit code by dual-slope conversion: the current is integrated on a 5 pF MIM capacitor
+for 32 clocks and removed by 125 nA, mirrored 8:1 from a 1 uA reference, until a comparator trips. The
+capacitor and the clock period cancel, so the gain rests on the mirror ratio alone, and columns match to
+the mirror's mismatch.
+
+    N    = 256 * dI / 1 uA + P          raw count, 9 bits
+    code = clamp(N - S + 4, 0, 255)     S is the raw count of the column's calibration conversion
+
+The pedestal P (about 56 to 86 LSB over the corners) comes from a comparator threshold about 75 mV above vcm,
+made from a copy of the reference current in a poly resistor, plus the one-clock late count. One LSB is
+6.25 fC of charge, or 3.9 nA of bolometer current, which is 18.6 mK at 0 K and 16.4 mK at 2 K.
+
+The IP is the analog column (OTA integrator, mirror, comparator, bias; design/) and its control logic
+(logic/control.sv). The OTA, the integrator with its capacitor and switches, the mirror and the bias block
+are drawn (layout/core.tcl); the comparator and the logic are not drawn as part of the core.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in | analog in | bolometer junction, with 2 pF of column line |
+| vcm | analog in | 0.9 V virtual ground and dump node |
+| iref | analog in | 1 uA reference current, sunk by the mirror and the threshold copy |
+| clk | in | 20 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | conversion request, sampled on a rising clock edge while idle |
+| cal | in | calibration conversion, sampled with start |
+| code[7:0] | out | result, held until the next conversion ends |
+| valid | out | low for the done clock of a conversion, high with each new code |
+| overflow | out | the code was clamped at 0 or 255, or the count reached 511 |
+
+## Timing
+
+Every output changes on the rising edge of clk. A conversion takes 8 clocks of reset, 32 of integration, N
+clocks of de-integration and one done clock after the edge that samples start. The comparator decides while
+clk is low, and the logic counts the clock on which it trips.
+
+```
+clk          _|‾|_|‾|_|‾|_  ...  _|‾|_|‾|_  ...  _|‾|_|‾|_  ...  _|‾|_|‾|_|‾|_
+start        _|‾‾‾|_______________________________________________________
+reset        ‾‾‾‾‾‾‾‾‾‾  8 clocks  ‾‾‾|________________________________|‾‾‾‾‾
+integrate    _____________________|‾‾‾ 32 clocks ‾‾‾|_____________________
+deintegrate  _______________________________________|‾‾‾ N clocks ‾|______
+valid        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___|‾‾‾
+code         ====== previous code =============================X== new ==
+```
+
+| Quantity | Value |
+|---|---|
+| clock | 20 MHz |
+| conversion, after the edge that samples start | 41 + N clocks |
+| at 0 K, typical pedestal (N = 69) | 110 clocks, 5.5 us |
+| at 4 K, typical pedestal (N = 313) | 354 clocks, 17.7 us |
+| longest (N = 511) | 552 clocks, 27.6 us |
+
+Start is ignored while a conversion runs. The switch controls (reset, integrate, deintegrate) are internal
+to the column. Reset stays asserted while idle, so the capacitor is held cleared between conversions.
+
+## Conversion modes
+
+A normal conversion (cal low with start) outputs clamp(N - S + 4, 0, 255). A calibration conversion (cal
+high with start) is made with the shutter closed, so that dT = 0; it outputs its raw count, limited to 255,
+and stores it as S. After a calibration, 0 K reads 4 and 4 K reads 248, and the column's own offset and
+pedestal cancel. After reset S holds the design value 65, so an uncalibrated column reads the ideal transfer
+plus 4, its own offset and its corner's pedestal error, and may clip. The calibration conversion belongs to
+the power-up sequence and should be repeated when the die temperature has moved. The pedestal drifts by
+0.031 LSB/K at typical (doc/crossings.md).
+
+## Electrical characteristics
+
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 125 C, low). Minimum and maximum are taken over those three corners unless a condition is given. The
+source says whether a figure comes from the extracted layout of the drawn core, from the schematic, from the
+model or from the routed logic. Runs column5 and core3 are `signoff run` on signoff/column.toml and
+signoff/core.toml of 2026-12-23. In column5 the OTA, integrator, mirror and bias are extracted and the
+comparator is a schematic.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| resolution | | | 8 | | bits | | |
+| raw count | | 1 | | 511 | | | |
+| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 87 | 87 | 87 | LSB | column, transistors, core extracted | column5 |
+| 3.5 K step | ideal 182.9 | 182 | 183 | 183 | LSB | column, transistors, core extracted | column5 |
+| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 248 | 4 / 248 | | column, transistors, core extracted | column5 |
+| pedestal, raw count at 0 K | | 56 | 69 | 86 | LSB | column, transistors, core extracted | column5 |
+| INL over 0 to 4 K | 1 mK steps | MODEL_INL_MIN | MODEL_INL_TT | MODEL_INL_MAX | LSB | model | column5 |
+| model against transistors, 2 K step | | MODEL_AGREE_MIN | MODEL_AGREE_TT | MODEL_AGREE_MAX | LSB | model and transistors | column5 |
+| gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core3 |
+| column gain sigma | 1,000 model columns | FPN_GAIN_MIN | FPN_GAIN_TT | FPN_GAIN_MAX | % | model | column5 |
+| offset before calibration, sigma | 30 samples, tt | | 0.176 | | K | offset, schematic comparator, core extracted | column5 |
+| offset before calibration, sigma | 1,000 model columns | FPN_OFFSET_MIN | FPN_OFFSET_TT | FPN_OFFSET_MAX | K | model | column5 |
+| residual offset after calibration, sigma | 1,000 model columns | FPN_RESIDUAL_MIN | FPN_RESIDUAL_TT | FPN_RESIDUAL_MAX | LSB | model | column5 |
+| input-referred noise, quantization excluded | tt, estimate from .noise | | 6.30 | | mK rms | noise | column5 |
+| headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.098 | | 0.222 | % | headroom, extracted | core3 |
+| OTA phase margin | three states, five corners | 61.8 | | 71.7 | deg | ota_loop, extracted | core3 |
+| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom | column5 |
+| bias start-up, supply at 90 % to 5 % of final | five corners | 0.101 | | 0.261 | us | startup, extracted | core3 |
+| analog power, whole conversions | bolometer current excluded | 56.0 | 87.0 | 144.2 | uW | column | column5 |
+| logic power | 20 MHz, back-to-back conversions, tt | | 28.3 | | uW | routed logic, simulated activity | column5 |
+| column power, analog and logic | tt | | 115.3 | | uW | column and flow | column5 |
+| logic setup slack | 20 MHz, slow and fast, 5 % derate | 9.98 | | | ns | routed logic | column5 |
+| logic hold slack | slow and fast, 5 % derate | 0.261 | | | ns | routed logic | column5 |
+| drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core3 |
+
+The specification holds the 2 K step within 2 LSB of 87.1 at typical and the 3.5 K step within 4 LSB of 182.9
+at every corner, the gain mismatch to 0.8 %, the headroom charge error to 0.5 %, the noise to 8 mK, the INL to
+1 LSB, the model's agreement to 2 LSB and the column power to 180 uW at typical.
+
+## Curves
+
+![code against detector temperature](datasheet_transfer.png)
+
+The model's calibrated code over 0 to 4 K at each corner, with the ideal transfer and the transistor
+conversions of the column bench.
+
+![INL](datasheet_inl.png)
+
+INL of the model at 0.1 mK steps, against the end-point line.
+
+![noise contributions](datasheet_noise.png)
+
+Input-referred noise contributions at tt, estimates from .noise in each phase of the conversion.
+
+![fixed pattern](datasheet_fixed_pattern.png)
+
+Gain and 0 K offset over 1,000 model columns at tt, before and after calibration.
+
+![drawn core](core_layout.png)
+
+The drawn core: OTA, integrator, mirror and bias, each cell drawn and checked on its own.
+
+The plots are generated from the run's records by sigil_ramp/datasheet.py (`make datasheet`) and the layout
+picture by layout/render.py (`make layout-picture`).
