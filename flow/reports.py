@@ -1,5 +1,6 @@
 import math
 import re
+import xml.etree.ElementTree as ElementTree
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -63,6 +64,18 @@ def antenna_violations(log_text):
     if not nets or not pins:
         raise ReportError("no antenna check in the log")
     return int(nets[-1])
+
+
+def drc_violations(lyrdb_text):
+    """Markers in a KLayout report database, from the deck's run on the final GDS."""
+    try:
+        root = ElementTree.fromstring(lyrdb_text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"the DRC report does not parse: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None or root.find("categories") is None:
+        raise ReportError("the DRC report has no rule categories or no item list")
+    return len(items.findall("item"))
 
 
 def worst(figures):

@@ -27,16 +27,16 @@ def fail(message):
     sys.exit(1)
 
 
-def run_flow(work):
+def run_flow(work, target="finish"):
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     command = [
         "make", "-C", flow_home,
         f"DESIGN_CONFIG={FLOW}/config.mk",
         f"WORK_HOME={work}",
         f"NUM_CORES={THREADS}",
-        "finish",
+        target,
     ]
-    log = os.path.join(work, "make.log")
+    log = os.path.join(work, f"make_{target}.log")
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
     if result.returncode != 0:
@@ -116,6 +116,9 @@ def main():
     run_flow(orfs)
     print(f"flow: finished in {time.monotonic() - start:.0f} s")
 
+    # the platform's KLayout deck on the final GDS
+    run_flow(orfs, "drc")
+
     results = os.path.join(orfs, "results/sky130hd/control/base")
     logs = os.path.join(orfs, "logs/sky130hd/control/base")
     flow_reports = os.path.join(orfs, "reports/sky130hd/control/base")
@@ -124,11 +127,12 @@ def main():
             fail(f"the flow wrote no {name}")
 
     try:
-        # violations left after routing and after the final antenna check
+        # violations left after routing, at the final antenna check and in the final GDS
         route_log = reports.read(os.path.join(logs, "5_2_route.log"))
         reports.read(os.path.join(flow_reports, "drt_antennas.log"))
         route = reports.route_violations(reports.read(os.path.join(flow_reports, "5_route_drc.rpt")), route_log)
         antenna = reports.antenna_violations(route_log)
+        drc = reports.drc_violations(reports.read(os.path.join(flow_reports, "6_drc.lyrdb")))
 
         setup, hold = {}, {}
         for corner, liberty in CORNERS.items():
@@ -152,7 +156,8 @@ def main():
     print(f"hold_slack_ns = {reports.worst(hold):.4f}")
     print(f"route_violations = {route}")
     print(f"antenna_violations = {antenna}")
-    print(f"violations = {route + antenna}")
+    print(f"drc_violations = {drc}")
+    print(f"violations = {route + antenna + drc}")
     print(f"annotated_pins = {pins}")
     print(f"unannotated_pins = {unannotated}")
     print(f"annotated_register_outputs = {annotated}")

@@ -108,3 +108,24 @@ def test_activity_bench_read():
 def test_broken_activity_log_raises(name):
     with pytest.raises(reports.ReportError):
         reports.activity_failures(case(name))
+
+
+def test_drc_markers_counted():
+    assert reports.drc_violations(reports.read(f"{CASES}/flow_drc_two.lyrdb")) == 2
+
+
+def test_clean_drc_report_reads_zero():
+    text = reports.read(f"{CASES}/flow_drc_two.lyrdb")
+    start, end = text.index("<items>"), text.index("</items>")
+    assert reports.drc_violations(text[:start] + "<items>\n " + text[end:]) == 0
+
+
+@pytest.mark.parametrize("text", ["", "<report-database><items/></report-database>"])
+def test_empty_or_partial_drc_report_raises(text):
+    with pytest.raises(reports.ReportError):
+        reports.drc_violations(text)
+
+
+def test_truncated_drc_report_raises():
+    with pytest.raises(reports.ReportError):
+        reports.drc_violations(reports.read(f"{CASES}/flow_drc_truncated.lyrdb"))

@@ -87,13 +87,13 @@ comparator is a schematic.
 | 3.5 K step | ideal 182.9 | 182 | 183 | 183 | LSB | column, transistors, core extracted | column5 |
 | calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 248 | 4 / 248 | | column, transistors, core extracted | column5 |
 | pedestal, raw count at 0 K | | 56 | 69 | 86 | LSB | column, transistors, core extracted | column5 |
-| INL over 0 to 4 K | 1 mK steps | MODEL_INL_MIN | MODEL_INL_TT | MODEL_INL_MAX | LSB | model | column5 |
-| model against transistors, 2 K step | | MODEL_AGREE_MIN | MODEL_AGREE_TT | MODEL_AGREE_MAX | LSB | model and transistors | column5 |
+| INL over 0 to 4 K | 1 mK steps | 0.046 | 0.057 | 0.057 | LSB | model | column5 |
+| model against transistors, 2 K step | | 0 | 0 | 1 | LSB | model and transistors | column5 |
 | gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core3 |
-| column gain sigma | 1,000 model columns | FPN_GAIN_MIN | FPN_GAIN_TT | FPN_GAIN_MAX | % | model | column5 |
+| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column5 |
 | offset before calibration, sigma | 30 samples, tt | | 0.176 | | K | offset, schematic comparator, core extracted | column5 |
-| offset before calibration, sigma | 1,000 model columns | FPN_OFFSET_MIN | FPN_OFFSET_TT | FPN_OFFSET_MAX | K | model | column5 |
-| residual offset after calibration, sigma | 1,000 model columns | FPN_RESIDUAL_MIN | FPN_RESIDUAL_TT | FPN_RESIDUAL_MAX | LSB | model | column5 |
+| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.145 | 0.158 | K | model | column5 |
+| residual offset after calibration, sigma | 1,000 model columns | 0.27 | 0.33 | 0.34 | LSB | model | column5 |
 | input-referred noise, quantization excluded | tt, estimate from .noise | | 6.30 | | mK rms | noise | column5 |
 | headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.098 | | 0.222 | % | headroom, extracted | core3 |
 | OTA phase margin | three states, five corners | 61.8 | | 71.7 | deg | ota_loop, extracted | core3 |
