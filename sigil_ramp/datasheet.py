@@ -57,16 +57,18 @@ def transfer(run, folder, label, parameters):
 def linearity(folder, label, parameters):
     kelvin = np.arange(0, 4.0001, 1e-4)
     figure, axis = plt.subplots(figsize=(6, 3.2))
+    reach = 0.01
     for corner in CORNERS:
         code = model.calibrated_transfer(kelvin, parameters[corner])
         ideal = model.ideal_code(kelvin) + model.CODE_OFFSET
         fit = model.transfer_inl(ideal, code)
         levels, crossing = model.transitions(ideal, code)
         error = (levels - 0.5) - (fit.gain * crossing + fit.offset)
-        axis.plot(levels, error, color=COLORS[corner], linewidth=0.8, label=f"{corner}, {fit.inl:.2f} LSB")
+        axis.plot(levels, error, color=COLORS[corner], linewidth=0.8, label=f"{corner}, {fit.inl:.4f} LSB")
+        reach = max(reach, 1.3 * fit.inl)
     axis.set_xlabel("code")
     axis.set_ylabel("INL (LSB)")
-    axis.set_ylim(-1, 1)
+    axis.set_ylim(-reach, reach)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, title="model, 0.1 mK steps", title_fontsize=7)
     save(figure, folder, "datasheet_inl.png", label)
