@@ -194,12 +194,13 @@ def transfer_inl(ideal, code, clamps=(0, CODE_MAX)):
 
     Each transition k lies where the line crosses k - 1/2. A sample held at a clamp or at either end of the
     staircase counts by its distance from the line wherever the line leaves that code's bin, so a clipped span
-    end reads as INL. A record with fewer than two transitions reads its whole ideal span.
+    end reads as INL. A record whose transitions all fall on one sample, or that has fewer than two, reads
+    its whole ideal span.
     """
     ideal = np.asarray(ideal, dtype=float)
     code = np.asarray(code)
     levels, crossing = transitions(ideal, code)
-    if len(levels) < 2:
+    if len(levels) < 2 or crossing[-1] <= crossing[0]:
         return Linearity(float(ideal[-1] - ideal[0]), 0.0, float(code[0]), float(ideal[-1] - ideal[0]))
     gain = (levels[-1] - levels[0]) / (crossing[-1] - crossing[0])
     offset = levels[0] - 0.5 - gain * crossing[0]

@@ -156,3 +156,8 @@ def test_saved_parameters_round_trip_and_truncation(tmp_path):
     path.write_text(path.read_text()[:-20])
     with pytest.raises(waveform.WaveformError):
         model_bench.load(str(path))
+
+
+def test_inl_of_a_single_jump_is_the_span():
+    jump = np.where(IDEAL_SPAN < 100, 4, 250)
+    assert model.transfer_inl(IDEAL_SPAN, jump).inl == pytest.approx(244.0)

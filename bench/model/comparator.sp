@@ -25,7 +25,8 @@ rclock clock_source clock 100
 set num_threads=1
 save v(decision) v(clock)
 
-* trip level by bisection, decided at the second falling edge and read before the third rising edge
+* trip level by bisection, decided at the second falling edge and read at the third rising edge
+* the time step is the delay runs' own, because a latch this close to balance follows the numerics
 * the range reaches well under vcm, so a threshold on the wrong side is found too
 set low = -0.4
 set high = 0.4
@@ -34,8 +35,8 @@ repeat 18
   set middle_value = $&middle
   alterparam base = $middle_value
   reset
-  tran 0.1n 99n 90n
-  let tripped = mean(v(decision)) gt mean(v(vdd)) / 2
+  tran 0.05n 100n 90n
+  let tripped = v(decision)[length(v(decision)) - 1] gt v(vdd)[0] / 2
   if tripped
     set high = $middle_value
   else
