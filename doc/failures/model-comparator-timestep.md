@@ -1,0 +1,13 @@
+# Comparator trip level and delay from different time steps
+
+The model bench found the comparator's trip level by bisection with transient runs at a 0.1 ns step and
+measured the delay against overdrive at 0.05 ns. Near balance the StrongARM latch follows the numerics, so
+the two disagreed: at tt no decision came for 3 uV to 0.3 mV above the bisected level, while at ss_cold and
+ff_hot every overdrive decided in under 0.8 ns (signoff run column5). At ff_hot under the planted threshold
+fault the delay table read no decision at 1 and 3 mV, the model's conversions never tripped, the INL routine
+divided by a zero span and the bench stopped with "gain_error_pct is not finite", so the fault was not
+caught at that corner.
+
+Both runs now use the 0.05 ns step and read the decision at the third rising edge. At tt the trip level moved
+from 78.88 to 79.08 mV and every overdrive from 3 uV decides in about 0.5 ns. The INL routine reads a record
+whose transitions all fall on one sample as its whole span.
