@@ -123,45 +123,65 @@ def mirror(runner):
 
 
 def comparator(runner):
+    """Trip level, delay against overdrive and noise of the comparator.
+
+    Near balance the latch's decision depends on its history, so the trip level is the lowest input at which
+    the comparator first trips under the column's own ramp, from eight starting levels an eighth of a ramp
+    clock apart. The delays of those trips give the delay against overdrive.
+    """
     output = runner.deck("comparator", "bench/model/comparator.sp")
-    trip = printed(output, "trip_mv") / 1000
-    if abs(trip) > TRIP_RANGE_VOLTS - 1e-3:
+    static = printed(output, "trip_mv") / 1000
+    if abs(static) > TRIP_RANGE_VOLTS - 1e-3:
         # no trip level in range: the comparator decides one way whatever its input
         print(f"note: no comparator trip level within {TRIP_RANGE_VOLTS} V of vcm, delay taken as none")
-        return trip, (1e-9, 1.0), (0.0, 0.0), 0.0
-    overdrive, delay = [], []
-    for volts in OVERDRIVE_VOLTS:
-        table = waveform.read(runner.path(f"delay_{volts}.dat"), ["time", "v(decision)", "v(clock)"])
-        delay.append(decision_delay(table))
-        overdrive.append(float(volts))
+        return static, (1e-9, 1.0), (0.0, 0.0), 0.0
+    trips = []
+    for start in RAMP_STARTS:
+        table = waveform.read(runner.path(f"ramp_{start}.dat"), ["time", "v(decision)", "v(clock)", "v(level)", "v(vcm)"])
+        trips.append(ramp_trip(table))
+    trip, overdrive, delay = trip_table(trips)
     # the noise bench's body has no title line of its own
     with open("bench/noise/comparator.sp") as handle:
         body = "comparator noise at its threshold\n" + handle.read()
     noise = printed(runner.run("comparator_noise", body), "comparator_noise_uv")
-    return trip, tuple(overdrive), tuple(delay), noise * 1e-6
+    return trip, overdrive, delay, noise * 1e-6
 
 
 # as set in bench/model/comparator.sp
 TRIP_RANGE_VOLTS = 0.4
-OVERDRIVE_VOLTS = ("3e-6", "1e-5", "3e-5", "1e-4", "3e-4", "1e-3", "3e-3")
-NEXT_EDGE_SECONDS = 100e-9
+RAMP_STARTS = ("0", "0.15625m", "0.3125m", "0.46875m", "0.625m", "0.78125m", "0.9375m", "1.09375m")
 
 
-def decision_delay(table):
-    """Delay from the second falling clock edge to the decision; a decision not made by the next
-    rising edge reads as a whole clock, which the model takes as lost."""
+def ramp_trip(table):
+    """Input above vcm at the first decision that trips, and that decision's delay from its falling edge."""
     time = table["time"]
     high = table["v(clock)"].max()
-    falling = [t for t in waveform.crossings(time, table["v(clock)"], high / 2, -1) if 60e-9 < t < NEXT_EDGE_SECONDS]
-    if len(falling) != 1:
-        raise waveform.WaveformError("no single falling clock edge between 60 and 100 ns")
-    rises = [t for t in waveform.crossings(time, table["v(decision)"], high / 2, +1) if t > falling[0]]
-    before = waveform.at(time, table["v(decision)"], falling[0])
-    if before > high / 2:
-        raise waveform.WaveformError("decision already high before the edge under test")
-    if not rises or rises[0] > NEXT_EDGE_SECONDS:
-        return model.CLOCK_SECONDS
-    return rises[0] - falling[0]
+    falling = waveform.crossings(time, table["v(clock)"], high / 2, -1)
+    rising = waveform.crossings(time, table["v(clock)"], high / 2, +1)
+    # the latch starts in either state, so the first decision, 20 mV under the trip level, must clear it
+    settled = rising[rising > falling[0]][0]
+    if waveform.at(time, table["v(decision)"], settled) > high / 2:
+        raise waveform.WaveformError("the first decision under the ramp is high")
+    rises = waveform.crossings(time, table["v(decision)"], high / 2, +1)
+    rises = rises[rises > settled]
+    if len(rises) == 0:
+        raise waveform.WaveformError("the comparator never trips under the ramp")
+    edge = falling[falling < rises[0]][-1]
+    following = rising[rising > edge]
+    if len(following) and rises[0] > following[0]:
+        raise waveform.WaveformError("a decision under the ramp came after its sampling edge")
+    level = waveform.at(time, table["v(level)"], edge) - waveform.at(time, table["v(vcm)"], edge)
+    return level, rises[0] - edge
+
+
+def trip_table(trips):
+    """Trip level as the lowest tripping input, and delay against the overdrive above it, in rising order."""
+    levels = np.array([level for level, _ in trips])
+    delays = np.array([delay for _, delay in trips])
+    trip = float(levels.min())
+    overdrive = np.maximum(levels - trip, 1e-6)
+    order = np.argsort(overdrive, kind="stable")
+    return trip, tuple(overdrive[order]), tuple(delays[order])
 
 
 # mismatch of the blocks that set gain and offset, one column a seed

@@ -114,16 +114,39 @@ def test_fixed_pattern_needs_samples():
         model.fixed_pattern(model.IDEAL, [0.125] * 3, [0.0] * 32, [0.075] * 32, 100, 1)
 
 
-def clock_record(delay):
-    time = np.arange(0, 100e-9, 0.05e-9)
+def ramp_record(trip_clock, delay=0.5e-9, start_high=False):
+    """Clock, a ramp of 1.25 mV a clock from 20 mV under 75 mV, and a decision rising at trip_clock's fall."""
+    time = np.arange(0, 1.3e-6, 0.05e-9)
     clock = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
-    decision = np.where(time > 75e-9 + delay, 1.8, 0.0) if delay is not None else np.zeros_like(time)
-    return {"time": time, "v(decision)": decision, "v(clock)": clock}
+    level = 0.9 + 0.055 + 1.25e-3 * time / 50e-9
+    decision = np.where(time > (trip_clock * 50 + 25) * 1e-9 + delay, 1.8, 0.0)
+    if start_high:
+        decision[time < 30e-9] = 1.8
+    return {"time": time, "v(decision)": decision, "v(clock)": clock, "v(level)": level, "v(vcm)": np.full_like(time, 0.9)}
 
 
-def test_decision_delay():
-    assert model_bench.decision_delay(clock_record(3e-9)) == pytest.approx(3e-9, abs=0.1e-9)
-    assert model_bench.decision_delay(clock_record(None)) == model.CLOCK_SECONDS
+def test_ramp_trip_reads_level_and_delay():
+    level, delay = model_bench.ramp_trip(ramp_record(16, 0.6e-9))
+    assert level == pytest.approx(0.055 + 1.25e-3 * 16.5, abs=1e-6)
+    assert delay == pytest.approx(0.6e-9, abs=0.06e-9)
+    # a latch that powers up set is cleared by the first decision
+    assert model_bench.ramp_trip(ramp_record(16, start_high=True))[0] == pytest.approx(level, abs=1e-6)
+
+
+def test_ramp_trip_fails_without_a_trip_or_with_a_late_one():
+    with pytest.raises(waveform.WaveformError):
+        model_bench.ramp_trip(ramp_record(40))
+    with pytest.raises(waveform.WaveformError):
+        model_bench.ramp_trip(ramp_record(16, delay=30e-9))
+
+
+def test_trip_table_takes_the_lowest_trip_in_either_order():
+    trips = [(0.0770, 0.5e-9), (0.0765, 0.7e-9), (0.0775, 0.4e-9)]
+    for order in (trips, trips[::-1]):
+        trip, overdrive, delay = model_bench.trip_table(order)
+        assert trip == pytest.approx(0.0765)
+        assert overdrive == pytest.approx((1e-6, 0.5e-3, 1.0e-3))
+        assert delay == pytest.approx((0.7e-9, 0.5e-9, 0.4e-9))
 
 
 def test_conversion_codes(tmp_path):

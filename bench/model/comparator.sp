@@ -1,6 +1,6 @@
-* comparator trip level and delay against overdrive, input through the integrator's output resistance
+* comparator trip level and delay under the column's ramp, input through the integrator's output resistance
 
-.param base=0.075 step=0
+.param base=0.075 step=0 ramp=0 start=0
 
 vsupply vdd 0 {vdd}
 vvcm vcm_source 0 0.9
@@ -13,8 +13,10 @@ xmirror vdd 0 iref mirror_out vcm deintegrate ncas mirror
 vdeintegrate deintegrate 0 0
 vmirror_out mirror_out 0 0.9
 
-* 5 mV under base for the first decision, then base plus step while clk is high
-vlevel level_source vcm pwl(0 {base-5m} 60n {base-5m} 61n {base+step})
+* static: 5 mV under base for the first decision, then base plus step while clk is high
+* ramp: from 20 mV under base plus start, rising 1.25 mV a clock as the integrator's output does
+vlevel level_source vcm pwl(0 {base-5m-ramp*15m+ramp*start} 60n {base-5m-ramp*15m+ramp*start}
++ 61n {base+step-ramp*20m+ramp*start} 1.3u {base+step-ramp*20m+ramp*start+ramp*1.25m*1239n/50n})
 rlevel level_source level 1k
 xcomparator vdd 0 level vcm clock decision nbias pbias iref comparator
 cdecision decision 0 5f
@@ -48,14 +50,17 @@ let trip_mv = trip * 1000
 echo "trip_mv = $&trip_mv"
 set trip_value = $&trip
 
-* decision against overdrive, second falling edge at 75 ns
+* decisions under the ramp, from eight starting levels an eighth of a clock's ramp apart
+alterparam base = $trip_value
+alterparam ramp = 1
 set wr_singlescale
 set wr_vecnames
-alterparam base = $trip_value
-foreach overdrive 3e-6 1e-5 3e-5 1e-4 3e-4 1e-3 3e-3
-  alterparam step = $overdrive
+save v(decision) v(clock) v(level) v(vcm)
+foreach start 0 0.15625m 0.3125m 0.46875m 0.625m 0.78125m 0.9375m 1.09375m
+  alterparam start = $start
   reset
-  tran 0.05n 100n
-  wrdata delay_{$overdrive}.dat v(decision) v(clock)
+  tran 0.05n 1.3u
+  wrdata ramp_{$start}.dat v(decision) v(clock) v(level) v(vcm)
 end
 .endc
+.end

@@ -41,8 +41,8 @@ clamp(N - S + 4, 0, 255) with S the calibration's raw count.
 | OTA offset Vos at the junction, reset level | transient, end of reset | bench/headroom.sp |
 | headroom term h | 1.2 uA for 32 clocks | bench/headroom.sp |
 | mirror ratio r | operating point, output at vcm | bench/mirror.sp |
-| trip level Vth | bisection in transient, 18 steps | bench/model/comparator.sp |
-| delay against overdrive, 3 uV to 3 mV | transient per overdrive | bench/model/comparator.sp |
+| trip level Vth, the lowest input that trips under the column's ramp | eight ramps of 1.25 mV a clock, an eighth of a step apart, after a static bisection | bench/model/comparator.sp |
+| delay against overdrive above Vth | the same ramps | bench/model/comparator.sp |
 | comparator noise with its latch | .noise | bench/noise/comparator.sp |
 | spread of r, Vos and the preamplifier's balance | 30 seeds of mismatch | built in sigil_ramp/model_bench.py |
 
