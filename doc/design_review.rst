@@ -47,7 +47,7 @@ what will cover it.
        The model clips at 0 and 255.
      - column prints count_0k, code_0k and code_4k at every corner, and the row span_unclipped fails a clamped
        end. tests/test_model.py feeds the INL routine a transfer clipped by 2 LSB and reads 2.0 LSB.
-     - done; inl 0.057, 0.046 and 0.049 LSB at tt, ss_cold and ff_hot (run column5)
+     - done; inl 0.057, 0.050 and 0.036 LSB at tt, ss_cold and ff_hot (run column7)
    * - DR-4
      - The kit's nfet bins end at L = 20.2 um. A single 125 nA unit mismatches by 1.2 % at 27 C and 1.5 % at
        -40 C, so the ratio misses the 0.8 % row.
@@ -62,7 +62,7 @@ what will cover it.
      - The model's 2 K step is compared with the transistors' step from conversions at 0.5 and 2 K.
      - The model bench at tt, ss_cold and ff_hot, with the transistor conversions in the same run.
        tests/test_model.py: 5 LSB added to both codes changes nothing, swapped codes fail.
-     - done; 0, 0 and 1 LSB (run column5)
+     - done; 0 LSB at each corner (run column7)
    * - DR-6
      - The logic in d_cosim draws no supply current, so power_uw reads about 106 uW while the column with
        logic draws about 136 uW.
@@ -70,7 +70,7 @@ what will cover it.
      - A stretch row prints the flow's logic power, and the locked goal holds the sum to 180 uW.
      - The flow bench prints power_uw from a gate-level simulation of back-to-back conversions, and the goal
        column_power_uw adds it to the column's analog power.
-     - done; 87.0 plus 28.3 uW, 115.3 uW at tt (run column5)
+     - done; 87.0 plus 28.3 uW, 115.3 uW at tt (run column7)
    * - DR-7
      - The noise table used the 2 K slope. At the 0 K slope the sum is 6.1 mK, and the OTA's low-frequency
        noise depended on an unstated lower limit.
@@ -194,4 +194,4 @@ what will cover it.
        conversion if the flow's power exceeds it.
      - power at tt; the flow's power from simulated activity; the goal column_power_uw.
      - done; the output register, S and the phase register take gated clocks, logic 28.3 uW, column
-       115.3 uW at tt (run column5)
+       115.3 uW at tt (run column7)

@@ -27,39 +27,41 @@ offset and its corner's pedestal error as well.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column5), with ota,
-integrator, mirror and bias extracted from their layout (capacitance only) and the comparator and the logic's
-output buffers as schematic netlists; signoff labels such runs "on the schematic" because one block of the
-bench is not drawn. The drawn core's rows come from `signoff run signoff/core.toml` of 2026-12-23 (run
-core3), every block of those benches drawn and extracted. Both end SIGNOFF PASS, and signoff/pending is
-empty. `.ci/run` on a clean clone of 2026-12-23 gave the same figures in both configurations.
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column7, the one inside
+`.ci/run` on a clean clone), with ota, integrator, mirror and bias extracted from their layout (capacitance
+only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such runs "on
+the schematic" because one block of the bench is not drawn. The drawn core's rows come from `signoff run
+signoff/core.toml` of 2026-12-23 (run core3), every block of those benches drawn and extracted; the core run
+inside the same `.ci/run` gave the same figures. Both end SIGNOFF PASS, and signoff/pending is empty. That
+`.ci/run` took 44 minutes on 8 cores, most of it in the column and model benches and the threshold fault,
+which reruns the model bench at each corner.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column5 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column5 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column5 | met |
-| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column5 | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column7 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column7 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column7 | met |
+| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column7 | met |
 | gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core3 | met |
 | headroom | at most 0.5 % | 0.098 % at -40 C, 0.222 % at 125 C | headroom extracted, ss_cold, core3 | met |
 | headroom_crossing (project) | at most 0.5 % | 0.250 % | headroom extracted, ff 1.62 V 125 C low passives, core3 | met |
-| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column5 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column5 | met |
+| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column7 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column7 | met |
 | ota_stability | at least 60 deg | 61.8 to 71.7 deg | ota_loop extracted, three states, five corners, core3 | met, least in reset at ss 1.62 V -40 C low passives |
 | bias_startup | at most 10 us | 0.101 to 0.261 us | startup extracted, five corners, core3 | met |
-| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column5 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column5 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column5 | met |
-| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column5 | met |
-| inl | at most 1 LSB | 0.057, 0.046, 0.049 LSB | model, tt, ss_cold, ff_hot, column5 | met |
-| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column5 | met |
-| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column5 | met |
-| logic_reset | no unknown output | 0 | logic, Icarus, column5 | met |
-| setup_slack | at least 0 ns | 9.98 ns (slow corner) | flow, slow and fast, 5 % derate, column5 | met |
-| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column5 | met |
-| route_violations | none | 0 | flow, column5 | met |
-| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column5 | printed |
-| column_power_uw (goal) | at most 180 uW | 115.3 uW | column and flow, tt, column5 | met |
+| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column7 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column7 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column7 | met |
+| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column7 | met |
+| inl | at most 1 LSB | 0.057, 0.050, 0.036 LSB | model, tt, ss_cold, ff_hot, column7 | met |
+| model_agreement | at most 2 LSB | 0, 0, 0 LSB | model and transistors, tt, ss_cold, ff_hot, column7 | met |
+| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column7 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column7 | met |
+| setup_slack | at least 0 ns | 9.98 ns (slow corner) | flow, slow and fast, 5 % derate, column7 | met |
+| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column7 | met |
+| route_violations | none | 0 | flow, column7 | met |
+| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column7 | printed |
+| column_power_uw (goal) | at most 180 uW | 115.3 uW | column and flow, tt, column7 | met |
 
 The same run gives these codes, with power over whole conversions. The calibration conversion is the raw
 count; the others are calibrated.
@@ -71,7 +73,7 @@ count; the others are calibrated.
 | ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 144.2 uW |
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column5) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column7) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
 preamplifier's pole (2.85 mK), the comparator with its latch (1.27 mK, the latch alone 0.86 mK), the threshold
 source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK).
@@ -79,7 +81,7 @@ source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
 read 0.157 % and 0.059 % at -40 C and 0.195 % and 0.026 % at 125 C (run core3). At tt and ff_hot, where the
-row does not apply, the other terms read 0.225 % and 0.247 % (run column5), above that budget.
+row does not apply, the other terms read 0.225 % and 0.247 % (run column7), above that budget.
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
 run core3). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
@@ -154,9 +156,10 @@ The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector
 the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
 trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
 block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
-(run column5), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
-calibration of 0.145, 0.158 and 0.136 K, and a residual offset after calibration of 0.33, 0.34 and 0.27 LSB
-sigma. The model's pedestal is 69, 86 and 54 LSB against 69, 86 and 56 from the column bench.
+(run column7), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+calibration of 0.145, 0.158 and 0.136 K, and a residual offset after calibration of 0.31, 0.33 and 0.29 LSB
+sigma. The model's pedestal is 67, 84 and 53 LSB against 69, 86 and 56 from the column bench, which also
+holds the charge that the switches inject.
 `make model-records` runs the longer records (linearity at 0.1 mK steps, 100,000 columns), which are
 recorded with their dates in doc/model_records.md.
 

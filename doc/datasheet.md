@@ -75,35 +75,35 @@ the power-up sequence and should be repeated when the die temperature has moved.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, low). Minimum and maximum are taken over those three corners unless a condition is given. The
 source says whether a figure comes from the extracted layout of the drawn core, from the schematic, from the
-model or from the routed logic. Runs column5 and core3 are `signoff run` on signoff/column.toml and
-signoff/core.toml of 2026-12-23. In column5 the OTA, integrator, mirror and bias are extracted and the
+model or from the routed logic. Runs column7 and core3 are `signoff run` on signoff/column.toml and
+signoff/core.toml of 2026-12-23. In column7 the OTA, integrator, mirror and bias are extracted and the
 comparator is a schematic.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | resolution | | | 8 | | bits | | |
 | raw count | | 1 | | 511 | | | |
-| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 87 | 87 | 87 | LSB | column, transistors, core extracted | column5 |
-| 3.5 K step | ideal 182.9 | 182 | 183 | 183 | LSB | column, transistors, core extracted | column5 |
-| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 248 | 4 / 248 | | column, transistors, core extracted | column5 |
-| pedestal, raw count at 0 K | | 56 | 69 | 86 | LSB | column, transistors, core extracted | column5 |
-| INL over 0 to 4 K | 1 mK steps | 0.046 | 0.057 | 0.057 | LSB | model | column5 |
-| model against transistors, 2 K step | | 0 | 0 | 1 | LSB | model and transistors | column5 |
+| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 87 | 87 | 87 | LSB | column, transistors, core extracted | column7 |
+| 3.5 K step | ideal 182.9 | 182 | 183 | 183 | LSB | column, transistors, core extracted | column7 |
+| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 248 | 4 / 248 | | column, transistors, core extracted | column7 |
+| pedestal, raw count at 0 K | | 56 | 69 | 86 | LSB | column, transistors, core extracted | column7 |
+| INL over 0 to 4 K | 1 mK steps | 0.036 | 0.057 | 0.057 | LSB | model | column7 |
+| model against transistors, 2 K step | | 0 | 0 | 0 | LSB | model and transistors | column7 |
 | gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core3 |
-| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column5 |
-| offset before calibration, sigma | 30 samples, tt | | 0.176 | | K | offset, schematic comparator, core extracted | column5 |
-| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.145 | 0.158 | K | model | column5 |
-| residual offset after calibration, sigma | 1,000 model columns | 0.27 | 0.33 | 0.34 | LSB | model | column5 |
-| input-referred noise, quantization excluded | tt, estimate from .noise | | 6.30 | | mK rms | noise | column5 |
+| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column7 |
+| offset before calibration, sigma | 30 samples, tt | | 0.176 | | K | offset, schematic comparator, core extracted | column7 |
+| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.145 | 0.158 | K | model | column7 |
+| residual offset after calibration, sigma | 1,000 model columns | 0.29 | 0.31 | 0.33 | LSB | model | column7 |
+| input-referred noise, quantization excluded | tt, estimate from .noise | | 6.30 | | mK rms | noise | column7 |
 | headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.098 | | 0.222 | % | headroom, extracted | core3 |
 | OTA phase margin | three states, five corners | 61.8 | | 71.7 | deg | ota_loop, extracted | core3 |
-| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom | column5 |
+| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom | column7 |
 | bias start-up, supply at 90 % to 5 % of final | five corners | 0.101 | | 0.261 | us | startup, extracted | core3 |
-| analog power, whole conversions | bolometer current excluded | 56.0 | 87.0 | 144.2 | uW | column | column5 |
-| logic power | 20 MHz, back-to-back conversions, tt | | 28.3 | | uW | routed logic, simulated activity | column5 |
-| column power, analog and logic | tt | | 115.3 | | uW | column and flow | column5 |
-| logic setup slack | 20 MHz, slow and fast, 5 % derate | 9.98 | | | ns | routed logic | column5 |
-| logic hold slack | slow and fast, 5 % derate | 0.261 | | | ns | routed logic | column5 |
+| analog power, whole conversions | bolometer current excluded | 56.0 | 87.0 | 144.2 | uW | column | column7 |
+| logic power | 20 MHz, back-to-back conversions, tt | | 28.3 | | uW | routed logic, simulated activity | column7 |
+| column power, analog and logic | tt | | 115.3 | | uW | column and flow | column7 |
+| logic setup slack | 20 MHz, slow and fast, 5 % derate | 9.98 | | | ns | routed logic | column7 |
+| logic hold slack | slow and fast, 5 % derate | 0.261 | | | ns | routed logic | column7 |
 | drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core3 |
 
 The specification holds the 2 K step within 2 LSB of 87.1 at typical and the 3.5 K step within 4 LSB of 182.9

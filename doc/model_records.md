@@ -25,4 +25,6 @@ valid edge for it. The second start now comes at 10 us. ff_hot was not reached.
 
 In these two runs the comparator's trip level was found with a coarser time step than its delay runs, and
 at tt decisions under 0.3 mV of overdrive read as lost, which moved the model's trip level by less than
-1 mV. The bench now takes both with one time step.
+1 mV. The bench now takes the trip level and the delays from the column's own ramp
+(doc/failures/model-comparator-timestep.md). No long record has been made with that bench yet. Its
+1,000-column figures in run column7 are within 0.02 LSB and 0.003 % of the second run's.
