@@ -27,4 +27,5 @@ In these two runs the comparator's trip level was found with a coarser time step
 at tt decisions under 0.3 mV of overdrive read as lost, which moved the model's trip level by less than
 1 mV. The bench now takes the trip level and the delays from the column's own ramp
 (doc/failures/model-comparator-timestep.md). No long record has been made with that bench yet. Its
-1,000-column figures in run column7 are within 0.02 LSB and 0.003 % of the second run's.
+1,000-column figures in run column7 differ from the second run's 100,000-column figures by at most
+0.02 LSB and 0.004 %.
