@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 
 from . import headroom, model, readout, waveform
+from .noise import printed
 
 MISMATCH_SEEDS = tuple(range(101, 131))
 FPN_COLUMNS = 1000
@@ -74,13 +75,6 @@ def read_deck(path):
         return handle.read()
 
 
-def printed(output, name):
-    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
-    if len(match) != 1:
-        raise waveform.WaveformError(f"expected one line '{name} = number', found {len(match)}")
-    return float(match[0])
-
-
 # ota, capacitor and headroom term
 
 def front_end(runner):
@@ -109,7 +103,7 @@ def front_end(runner):
 
 def headroom_term(parameters, measured_loss):
     """The part of the bench's charge error at 1.2 uA that finite gain does not explain."""
-    lossless = model.Parameters(**{**parameters.__dict__, "headroom_loss": 0.0})
+    lossless = dataclasses.replace(parameters, headroom_loss=0.0)
     charge = float(model.integrate(HEADROOM_KELVIN, lossless))
     reference = model.INTEGRATION_SECONDS * float(model.pair_amps(HEADROOM_KELVIN, model.VCM + parameters.ota_offset))
     gain_loss = 1 - charge / reference
@@ -263,8 +257,6 @@ def balance_level(table):
 
 
 # transistor conversions
-
-
 
 def conversion_codes(path):
     """Codes of the 0.5 K and 2 K conversions of a transistor record."""
