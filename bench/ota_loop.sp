@@ -52,8 +52,10 @@ xloadtail4 load_tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 xloadminus vdd load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 xloadplus vdd load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 
-* wire load as in the column, out reaches the comparator
-cwout out 0 8f
+* wire loads as in the column (design/column.spice)
+cwout out 0 49f
+cwsum sum 0 40f
+cwsense sense 0 27f
 
 * holds out at sum - shift at dc, open at every frequency of interest
 vshift sum shift_node {shift}

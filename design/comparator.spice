@@ -55,6 +55,27 @@ xresetfeedn reset_stack state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 * output
 xoutn out state_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the logic input
 xoutp out state_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* estimated wiring inside the cell
+* A cell of about 150 x 60 um: the preamplifier's outputs run from the input pair past the load resistors
+* to the latch, about 50 um; the other nets stay within one group of devices, 5 to 40 um. 0.15 fF/um as
+* between the cells (design/column.spice). Plain capacitors stand for routing.
+cwtail tail vss 6f ; 40 um
+cwpreampminus preamp_minus vss 8f ; 50 um
+cwpreampplus preamp_plus vss 8f ; 50 um
+cwthreshold threshold vss 9f ; 60 um
+cwcopylow copy_low vss 1f ; 5 um
+cwcopymid copy_mid vss 1f ; 5 um
+cwcopydrain copy_drain vss 5f ; 30 um
+cwclockb clock_b vss 3f ; 20 um
+cwbufferminus buffer_minus vss 2f ; 10 um
+cwbufferplus buffer_plus vss 2f ; 10 um
+cwsetb set_b vss 2f ; 10 um
+cwresetb reset_b vss 2f ; 10 um
+cwsetstack set_stack vss 1f ; 5 um
+cwresetstack reset_stack vss 1f ; 5 um
+cwstate state vss 2f ; 10 um
+cwstateb state_b vss 2f ; 10 um
 .ends
 
 .subckt comparator_latch vdd vss evaluate input_plus input_minus latch_plus latch_minus
@@ -69,4 +90,11 @@ xprechargeminus latch_minus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.
 xprechargeplus latch_plus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprechargesideminus side_minus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprechargesideplus side_plus evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wiring, both sides alike, 10 um each at 0.15 fF/um
+cwlatchtail tail vss 2f
+cwlatchminus latch_minus vss 2f
+cwlatchplus latch_plus vss 2f
+cwsideminus side_minus vss 2f
+cwsideplus side_plus vss 2f
 .ends

@@ -37,7 +37,7 @@ xrstbufn resetd resetdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xrstbufp resetd resetdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset gate, out to sum
-xrstn out resetd sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.8 k at ss, 1.62 v, -40 c, ten time constants in 8 clocks
+xrstn out resetd sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.8 k at ss, 1.62 v, -40 c, settles 5 pf well within 8 clocks
 xrstp out resetdb sum vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n-well at vcm against back bias
 
 * steering gate, in to sum while integrating

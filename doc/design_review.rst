@@ -26,8 +26,8 @@ what will cover it.
        pair's 43 uS, against 0.5 % for headroom. A 100 um gate leaks about 1 nA at 125 C.
      - Blocks headroom and the 3.5 K staircase at ss_cold.
      - The OTA senses the junction through current-free sense gates, so the steering gate is inside the loop.
-       Gates passing 0.9 V are lvt, the PMOS n-well on vcm. The reset gate gives six time constants in 8 clocks
-       at ss, 1.62 V, -40 C.
+       Gates passing 0.9 V are lvt, the PMOS n-well on vcm. The reset gate must give at least six time constants
+       in 8 clocks at ss, 1.62 V, -40 C; doc/crossings.md gives the figure.
      - bench/crossing/switch_ron.sp at ss, 1.62 V, -40 C and 125 C, recorded in doc/crossings.md (reset 6.8 kOhm, steering 0.99 kOhm, sense 1.5 kOhm at -40 C). headroom at ss_cold, -40 C and 125 C, with reset_residue_lsb. ota_loop in all three states.
      - done; headroom met, see RV-1
    * - DR-2
@@ -75,8 +75,9 @@ what will cover it.
      - The noise table used the 2 K slope. At the 0 K slope the sum is 6.1 mK, and the OTA's low-frequency
        noise depended on an unstated lower limit.
      - Eats a margin.
-     - Every term is referred at 0 K (the mirror also at its 4 K de-integration time), the comparator with its
-       latch is held to 0.25 mV, and .noise starts at 1 Hz.
+     - Every term is referred at 0 K (the mirror also at its 4 K de-integration time), and .noise starts at 1 Hz.
+       The comparator with its latch is budgeted at 1.3 mK, which the noise row holds within the sum; no
+       row holds it alone.
      - tests/test_noise.py (0.455 nA rms reads 2.17 mK). The noise bench prints each contribution.
      - done
    * - DR-8
@@ -84,8 +85,8 @@ what will cover it.
        1.4 mV, or 0.30 to 0.37 K against the 0.2 K stretch row.
      - Eats a margin.
      - Every OTA device is budgeted by (gm_i/gm_1)^2 sigma_i^2 under 0.95 mV, with long-L sources and sinks.
-     - offset with 30 samples at every corner.
-     - done (0.162 K at tt)
+     - offset with 30 samples at tt, where the stretch row applies; the other corners are not run.
+     - done
    * - DR-9
      - The ss corner with the low capacitor swings the output to 0.466 V at 1.2 uA, below the plan's 0.50 V
        floor, and the bias currents spread from 0.5 to 2 times typical. Ideal bias sources would hide that.

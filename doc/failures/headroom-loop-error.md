@@ -16,6 +16,13 @@ Three terms make up the shortfall.
 - Junction leakage of the switches on the summing island is 0.9 nA at 125 C (scratch operating point, ss and ff),
   0.07 %.
 
-Not yet tried: more current in the cascode branches to raise the folding poles and allow a smaller Cc, a larger
+Also considered: more current in the cascode branches to raise the folding poles and allow a smaller Cc, a larger
 sense load, a third integrator in the loop so that the error integral of an output-current step is zero, and a
-longer mirror or cascoded folding sources for more first-stage gain when hot.
+longer mirror or cascoded folding sources for more first-stage gain when hot. None of these was kept.
+
+## Fix
+
+The step term was removed rather than bought: in reset the bolometer current now flows into the OTA's output
+through a dump gate, so the output stage already sinks it when integration starts and its gate does not move
+(doc/failures/integrator-dump-select.md and integrator-reset-window.md). The headroom row is met on the
+extracted core, 0.098 % at -40 C and 0.222 % at 125 C at ss_cold (run core3).

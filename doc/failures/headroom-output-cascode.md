@@ -20,3 +20,11 @@ The least OTA gain from 0.45 V to 1.0 V is 109 dB (ff_hot), and the phase margin
 least in reset at ff_hot. The row is still missed at 125 C. What remains is the charge that the first stage must
 put on the compensation capacitor when the output current steps to 1.2 uA (0.72 % at 125 C), and about 0.17 % from
 switch leakage and the switch edges at the end of integration.
+
+## Fix
+
+The step term was removed rather than bought: in reset the bolometer current now flows into the OTA's output
+through a dump gate, so the output stage already sinks it when integration starts and its gate does not move
+(doc/failures/integrator-dump-select.md and integrator-reset-window.md). The headroom row is met on the
+extracted core, 0.098 % at -40 C and 0.222 % at 125 C at ss_cold (run core3).
+The output cascode stays, since it holds the junction during the output ramp.

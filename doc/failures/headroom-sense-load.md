@@ -15,3 +15,11 @@ margin, so the zero must move down and the crossover with it, and most of the ga
 stopped the ff_hot transient ("timestep too small" on nbias at 1.15 us), so neither version was kept. The row stays
 missed at 125 C. Closing it needs less parasitic phase at the crossover (the mirror pole, Rz against the
 capacitance on first, and the resistance of the sense and steering gates), so that wz and wc can both rise.
+
+## Fix
+
+The step term was removed rather than bought: in reset the bolometer current now flows into the OTA's output
+through a dump gate, so the output stage already sinks it when integration starts and its gate does not move
+(doc/failures/integrator-dump-select.md and integrator-reset-window.md). The headroom row is met on the
+extracted core, 0.098 % at -40 C and 0.222 % at 125 C at ss_cold (run core3).
+The sense load stays at 9.8 pF.
