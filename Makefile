@@ -27,7 +27,9 @@ pytest: venv
 signoff: all
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
+	    started=$$(date +%s); \
 	    signoff run $$config -j $(JOBS) || exit 1; \
+	    echo "== $$config took $$(( $$(date +%s) - started )) s"; \
 	done
 
 test: pytest signoff
