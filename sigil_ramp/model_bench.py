@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 
 from . import headroom, model, readout, waveform
-from .noise import printed
+from .waveform import printed
 
 MISMATCH_SEEDS = tuple(range(101, 131))
 FPN_COLUMNS = 1000

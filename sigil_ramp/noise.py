@@ -6,6 +6,7 @@ import subprocess
 import numpy as np
 
 from . import waveform
+from .waveform import printed
 
 BOLTZMANN = 1.380649e-23
 CLOCK_SECONDS = 50e-9
@@ -88,13 +89,6 @@ def run_deck(name, body, parameters, output=None):
             raise waveform.WaveformError(f"{name} wrote no {output}")
         os.replace(os.path.join(folder, output), os.path.join(folder, f"{name}.dat"))
     return result.stdout
-
-
-def printed(output, name):
-    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
-    if len(match) != 1:
-        raise waveform.WaveformError(f"expected one line '{name} = number', found {len(match)}")
-    return float(match[0])
 
 
 def spectrum(path, columns):

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -60,6 +61,14 @@ def at(time, signal, instant):
     if instant < time[0] or instant > time[-1]:
         raise WaveformError(f"time {instant:g} outside the record {time[0]:g}..{time[-1]:g}")
     return float(np.interp(instant, time, signal))
+
+
+def printed(output, name):
+    """The number of the one line 'name = number' in ngspice output."""
+    match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    if len(match) != 1:
+        raise WaveformError(f"expected one line '{name} = number', found {len(match)}")
+    return float(match[0])
 
 
 def run_folder():

@@ -49,11 +49,3 @@ def test_spectrum_not_from_1hz_fails(tmp_path):
     path = write_record(tmp_path / "n.dat", {"frequency": frequency, "capacitor": np.ones_like(frequency)})
     with pytest.raises(noise.waveform.WaveformError):
         noise.spectrum(path, ["capacitor"])
-
-
-def test_printed_value_must_appear_once():
-    assert noise.printed("a = 1\nlatch_noise_uv = 12.5\n", "latch_noise_uv") == 12.5
-    with pytest.raises(noise.waveform.WaveformError):
-        noise.printed("latch_noise_uv = 1\nlatch_noise_uv = 2\n", "latch_noise_uv")
-    with pytest.raises(noise.waveform.WaveformError):
-        noise.printed("nothing here\n", "latch_noise_uv")

@@ -30,3 +30,13 @@ def test_crossings_rising_and_falling():
     signal = np.array([0.0, 1.0, 1.0, 0.0])
     assert waveform.crossings(time, signal, 0.25, +1) == pytest.approx([0.25])
     assert waveform.crossings(time, signal, 0.25, -1) == pytest.approx([2.75])
+
+
+def test_printed_value_must_appear_once():
+    assert waveform.printed("a = 1\nlatch_noise_uv = 12.5\n", "latch_noise_uv") == 12.5
+    with pytest.raises(waveform.WaveformError):
+        waveform.printed("latch_noise_uv = 1\nlatch_noise_uv = 2\n", "latch_noise_uv")
+    with pytest.raises(waveform.WaveformError):
+        waveform.printed("nothing here\n", "latch_noise_uv")
+    with pytest.raises(waveform.WaveformError):
+        waveform.printed("latch_noise_uv = nan\n", "latch_noise_uv")
