@@ -91,11 +91,18 @@ def run_deck(name, body, parameters, output=None):
     return result.stdout
 
 
+# as swept in bench/noise/frontend.sp
+START_HZ = 1.0
+STOP_HZ = 1e9
+
+
 def spectrum(path, columns):
     table = waveform.read(path, ["frequency"] + columns, min_rows=20)
     frequency = table["frequency"]
-    if frequency[0] > 1.0 + 1e-9:
-        raise waveform.WaveformError(f"{path}: the sweep starts at {frequency[0]:g} Hz, not 1 Hz")
+    if frequency[0] > START_HZ * (1 + 1e-9):
+        raise waveform.WaveformError(f"{path}: the sweep starts at {frequency[0]:g} Hz, not {START_HZ:g} Hz")
+    if frequency[-1] < STOP_HZ * (1 - 1e-9):
+        raise waveform.WaveformError(f"{path}: the sweep stops at {frequency[-1]:g} Hz, not {STOP_HZ:g} Hz")
     return frequency, table
 
 
@@ -105,13 +112,37 @@ def phase(state, columns):
     return spectrum(os.path.join(waveform.run_folder(), f"{state}.dat"), columns)
 
 
+def die_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise waveform.WaveformError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise waveform.WaveformError(f"SIGNOFF_TEMP '{text}' is not a temperature") from None
+    if not math.isfinite(celsius):
+        raise waveform.WaveformError(f"SIGNOFF_TEMP '{text}' is not a temperature")
+    return celsius + 273.15
+
+
+def without(total_mk, part_mk):
+    """The rest of a total once one of its parts is taken out in quadrature."""
+    if part_mk > total_mk:
+        raise waveform.WaveformError(f"a part of {part_mk:.4g} mK exceeds its total of {total_mk:.4g} mK")
+    return math.sqrt(total_mk ** 2 - part_mk ** 2)
+
+
+def worst_term(terms):
+    return max(terms.values())
+
+
 def main():
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    kelvin = die_kelvin()
 
     frequency, table = phase("integrate", ["input", "bolometers"])
     integration_mk = coulombs_to_mk(charge_rms(frequency, table["input"], INTEGRATION_SECONDS))
     bolometer_mk = coulombs_to_mk(charge_rms(frequency, table["bolometers"], INTEGRATION_SECONDS))
-    front_end_mk = math.sqrt(max(integration_mk ** 2 - bolometer_mk ** 2, 0.0))
+    front_end_mk = without(integration_mk, bolometer_mk)
 
     frequency, table = phase("deintegrate", ["mirror"])
     mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
@@ -124,10 +155,8 @@ def main():
     output = run_deck("comparator", "bench/noise/comparator.sp", {})
     comparator_uv = printed(output, "comparator_noise_uv")
     threshold_uv = printed(output, "threshold_noise_uv")
-    if threshold_uv > comparator_uv:
-        raise waveform.WaveformError("threshold noise exceeds the comparator's whole input noise")
     # the preamplifier's noise holds its reference input's, so the threshold is taken out once
-    comparator_mk = volts_to_mk(1e-6 * math.sqrt(comparator_uv ** 2 - threshold_uv ** 2))
+    comparator_mk = without(volts_to_mk(1e-6 * comparator_uv), volts_to_mk(1e-6 * threshold_uv))
     threshold_mk = volts_to_mk(1e-6 * threshold_uv)
     latch_mk = volts_to_mk(1e-6 * printed(output, "latch_noise_uv"))
 
@@ -137,10 +166,12 @@ def main():
         "sampling_mk": sampling_mk,
         "comparator_mk": comparator_mk,
         "threshold_mk": threshold_mk,
-        "mirror_mk": max(mirror.values()),
+        "mirror_mk": worst_term(mirror),
         "reset_ktc_mk": ktc_mk(kelvin),
     }
     print("note: noise_mk is an estimate from .noise at the operating point of each phase, not a periodic noise analysis")
+    print("note: the kit's res_high_po makes thermal noise only in ngspice, so the flicker noise of the threshold "
+          "resistor and the preamplifier loads is missing from noise_mk")
     print(f"mirror_0k_mk = {mirror['0k']:.4g}")
     print(f"mirror_4k_mk = {mirror['4k']:.4g}")
     print(f"latch_mk = {latch_mk:.4g}")

@@ -13,6 +13,11 @@ STARTED_AMPS = 0.2e-6
 
 def settle_time(time, supply, currents):
     """Seconds from the supply reaching 90 % to every current staying within 5 % of its final value."""
+    if len(currents) == 0:
+        raise waveform.WaveformError("no bias current to settle")
+    for signal in [supply] + list(currents):
+        if len(signal) != len(time):
+            raise waveform.WaveformError(f"{len(signal)} samples against {len(time)} times")
     supply_final = supply[-1]
     reached = np.nonzero(supply >= SUPPLY_FRACTION * supply_final)[0]
     if len(reached) == 0:

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import write_record
 from sigil_ramp import noise
 
 # a .noise sweep from 1 Hz with 20 points a decade
@@ -44,8 +45,62 @@ def test_quadrature_sum():
 
 
 def test_spectrum_not_from_1hz_fails(tmp_path):
-    from conftest import write_record
     frequency = np.logspace(1, 9, 50)
     path = write_record(tmp_path / "n.dat", {"frequency": frequency, "capacitor": np.ones_like(frequency)})
     with pytest.raises(noise.waveform.WaveformError):
         noise.spectrum(path, ["capacitor"])
+
+
+def bolometer_record(path, stop_hz):
+    frequency = np.logspace(0, np.log10(stop_hz), 20 * int(round(np.log10(stop_hz))) + 1)
+    density = np.full_like(frequency, np.sqrt(4 * noise.BOLTZMANN * 300 * 2 / 50e3))
+    return write_record(path, {"frequency": frequency, "bolometers": density})
+
+
+def test_full_spectrum_reads_2p17_mk(tmp_path):
+    frequency, table = noise.spectrum(bolometer_record(tmp_path / "n.dat", 1e9), ["bolometers"])
+    coulombs = noise.charge_rms(frequency, table["bolometers"], noise.INTEGRATION_SECONDS)
+    assert noise.coulombs_to_mk(coulombs) == pytest.approx(2.17, abs=0.02)
+
+
+def test_spectrum_cut_short_fails(tmp_path):
+    # cut at 100 kHz this record would read 1.21 mK
+    with pytest.raises(noise.waveform.WaveformError, match="stops"):
+        noise.spectrum(bolometer_record(tmp_path / "n.dat", 1e5), ["bolometers"])
+
+
+def test_reset_ktc_at_300_k():
+    # sqrt(kT/C) on 5 pF is 28.8 uV, 0.0230 LSB at 53.76 LSB/K
+    assert noise.ktc_mk(300.0) == pytest.approx(0.428, abs=0.002)
+    assert noise.ktc_mk(400.0) / noise.ktc_mk(100.0) == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [("0k", "4k"), ("4k", "0k")])
+def test_worst_mirror_term_either_order(order):
+    values = {"0k": 0.61, "4k": 1.24}
+    assert noise.worst_term({corner: values[corner] for corner in order}) == 1.24
+
+
+def test_part_taken_out_of_its_total():
+    assert noise.without(5.0, 3.0) == pytest.approx(4.0)
+    assert noise.without(2.0, 2.0) == 0.0
+
+
+def test_part_larger_than_its_total_fails():
+    with pytest.raises(noise.waveform.WaveformError):
+        noise.without(2.0, 2.1)
+
+
+def test_die_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert noise.die_kelvin() == pytest.approx(233.15)
+
+
+@pytest.mark.parametrize("value", [None, "", "hot", "nan"])
+def test_unset_or_unparsed_temperature_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", value)
+    with pytest.raises(noise.waveform.WaveformError, match="SIGNOFF_TEMP"):
+        noise.die_kelvin()
