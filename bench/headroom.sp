@@ -78,23 +78,14 @@ cgain_servo gain_inn 0 1e3
 set num_threads=1
 
 * ota gain against output level, at 1 mHz where the servo is open
-let gain_min = 1000
+* sigil_ramp.headroom takes the least gain from these lines, since a minimum kept here passes a nan
 foreach level_mv 400 450 500 550 600 650 700 750 800 850 900 950 1000
   alterparam gain_level_mv = $level_mv
   reset
   ac lin 1 1e-3 1e-3
   let gain = db(v(gain_out)/(v(gain_inp)-v(gain_inn)))
   echo "ota_gain_db_at_{$level_mv}mv = $&gain"
-  set gain_plot = $curplot
-  setplot const
-  if $level_mv > 440
-    let gain_now = {$gain_plot}.gain
-    if gain_now < gain_min
-      let gain_min = gain_now
-    end
-  end
 end
-echo "ota_gain_db_min = $&gain_min"
 
 * bench copy of the capacitor at this corner
 alterparam gain_level_mv = 700

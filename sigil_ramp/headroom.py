@@ -1,6 +1,8 @@
 import argparse
 import collections
+import math
 import os
+import re
 
 import numpy as np
 
@@ -10,6 +12,35 @@ LSB_COULOMB = 6.25e-15
 INTEGRATION_SECONDS = 32 / 20e6
 # the held reset level is read this long before the first edge, clear of its switch glitch
 GUARD_SECONDS = 2e-9
+# output levels of the gain sweep in bench/headroom.sp, and the lowest that a conversion reaches
+GAIN_LEVELS_MV = tuple(range(400, 1001, 50))
+GAIN_FLOOR_MV = 440
+GAIN_LINE = re.compile(r"^\s*ota_gain_db_at_(\S*?)mv\s*=(.*)$", re.MULTILINE)
+
+
+def gain_curve(output):
+    """OTA gain in dB at each output level of the sweep, in mV, from the deck's printed lines."""
+    curve = {}
+    for level, value in GAIN_LINE.findall(output):
+        try:
+            level_mv, gain_db = int(level), float(value)
+        except ValueError:
+            raise waveform.WaveformError(f"unparsed gain line 'ota_gain_db_at_{level}mv ={value}'") from None
+        if not math.isfinite(gain_db):
+            raise waveform.WaveformError(f"ota gain at {level_mv} mV is {value.strip()}")
+        if level_mv in curve:
+            raise waveform.WaveformError(f"ota gain at {level_mv} mV printed twice")
+        curve[level_mv] = gain_db
+    if sorted(curve) != sorted(GAIN_LEVELS_MV):
+        missing = sorted(set(GAIN_LEVELS_MV) - set(curve))
+        extra = sorted(set(curve) - set(GAIN_LEVELS_MV))
+        raise waveform.WaveformError(f"ota gain sweep is missing levels {missing} and has others {extra} (mV)")
+    return {level: curve[level] for level in GAIN_LEVELS_MV}
+
+
+def least_gain(curve):
+    """The least gain in dB over the output levels of a conversion."""
+    return min(gain for level, gain in curve.items() if level > GAIN_FLOOR_MV)
 
 
 def phase_edges(table):
@@ -88,11 +119,18 @@ def error_terms(table, seconds=INTEGRATION_SECONDS):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="headroom.dat")
+    parser.add_argument("--log", default="run.log", help="the deck's output")
     arguments = parser.parse_args()
+    log = os.path.join(waveform.run_folder(), arguments.log)
+    if not os.path.exists(log):
+        raise waveform.WaveformError(f"{log}: missing")
+    with open(log) as handle:
+        curve = gain_curve(handle.read())
     path = os.path.join(waveform.run_folder(), arguments.file)
     table = waveform.read(path, ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"])
     error_pct, residue_lsb = charge_error(table)
     step_pct, other_pct = error_terms(table)
+    waveform.emit("ota_gain_db_min", least_gain(curve))
     waveform.emit("charge_error_pct", error_pct)
     waveform.emit("step_term_pct", step_pct)
     waveform.emit("other_terms_pct", other_pct)

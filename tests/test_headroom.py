@@ -1,6 +1,9 @@
+import sys
+
 import numpy as np
 import pytest
 
+from conftest import write_record
 from sigil_ramp import headroom
 
 CAP = 5e-12
@@ -94,3 +97,85 @@ def test_error_terms_of_a_truncated_record_fail():
     keep = table["time"] < 1.5e-6
     with pytest.raises(headroom.waveform.WaveformError):
         headroom.error_terms({name: values[keep] for name, values in table.items()})
+
+def gain_output(gains):
+    lines = ["Reset re-loads circuit"]
+    for level, gain in gains.items():
+        lines += ["No. of Data Rows : 1", f"ota_gain_db_at_{level}mv = {gain}"]
+    return "\n".join(lines) + "\ncbench_pf = 5.2922\n"
+
+
+def curve():
+    return {level: 120.0 - 0.01 * abs(level - 600) for level in headroom.GAIN_LEVELS_MV}
+
+
+def test_least_gain_above_440_mv():
+    gains = curve()
+    gains[400] = 90.0
+    gains[850] = 101.5
+    assert headroom.least_gain(headroom.gain_curve(gain_output(gains))) == pytest.approx(101.5)
+
+
+@pytest.mark.parametrize("low", [450, 1000])
+def test_least_gain_at_either_end(low):
+    gains = curve()
+    gains[low] = 80.25
+    assert headroom.least_gain(headroom.gain_curve(gain_output(gains))) == pytest.approx(80.25)
+
+
+def test_curve_keeps_every_level():
+    parsed = headroom.gain_curve(gain_output(curve()))
+    assert list(parsed) == list(headroom.GAIN_LEVELS_MV)
+    assert parsed[400] == pytest.approx(118.0)
+
+
+@pytest.mark.parametrize("value", ["nan", "-nan", "NaN", "inf", "1.2.3", "", "v(gain)"])
+def test_bad_gain_fails(value):
+    gains = curve()
+    gains[700] = value
+    with pytest.raises(headroom.waveform.WaveformError):
+        headroom.gain_curve(gain_output(gains))
+
+
+def test_missing_level_fails():
+    gains = curve()
+    del gains[950]
+    with pytest.raises(headroom.waveform.WaveformError, match="950"):
+        headroom.gain_curve(gain_output(gains))
+
+
+def test_unknown_level_fails():
+    gains = curve()
+    gains[425] = 119.0
+    with pytest.raises(headroom.waveform.WaveformError, match="425"):
+        headroom.gain_curve(gain_output(gains))
+
+
+def test_repeated_level_fails():
+    text = gain_output(curve()) + "ota_gain_db_at_700mv = 119.4\n"
+    with pytest.raises(headroom.waveform.WaveformError, match="twice"):
+        headroom.gain_curve(text)
+
+
+def test_no_curve_fails():
+    with pytest.raises(headroom.waveform.WaveformError):
+        headroom.gain_curve("cbench_pf = 5.2922\n")
+
+
+def test_main_prints_the_least_gain(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "headroom.dat", record(0.0, 0.0, -1))
+    gains = curve()
+    gains[900] = 100.0
+    (tmp_path / "run.log").write_text(gain_output(gains))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["headroom"])
+    headroom.main()
+    assert "ota_gain_db_min = 100\n" in capsys.readouterr().out
+
+
+def test_main_without_the_deck_output_fails(tmp_path, monkeypatch):
+    write_record(tmp_path / "headroom.dat", record(0.0, 0.0, -1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["headroom"])
+    with pytest.raises(headroom.waveform.WaveformError, match="run.log"):
+        headroom.main()
