@@ -1,9 +1,12 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import os
 import re
+import shutil
 import subprocess
+import threading
 
 import numpy as np
 
@@ -16,14 +19,24 @@ FPN_SEED = 11
 STEP_KELVIN = 1e-3
 LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/design/(ota|integrator|mirror|comparator|bias)\.spice\s*$", re.M)
 HEADROOM_KELVIN = 4.88
+HEADROOM_COLUMNS = ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"]
+# ngspice runs of this bench at once, one thread each
+PARALLEL_RUNS = 4
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise waveform.WaveformError(f"{name} is not set")
+    return value
 
 
 class Runner:
-    """ngspice runs in one folder, each a deck of the kit header, the cells and a bench body."""
+    """ngspice runs, each a deck of the kit header, the cells and a bench body in a folder of its own."""
 
     def __init__(self, folder):
         self.folder = folder
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        with open(environment("SIGNOFF_HEADER")) as handle:
             self.header = handle.read()
 
     def mismatch_header(self, seed):
@@ -32,40 +45,66 @@ class Runner:
         text = self.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         return re.sub(r"seed=\d+", f"seed={seed}", text)
 
-    def start(self, name, body, header=None):
-        """Write the deck and start ngspice on it; finish() collects the run."""
+    def prepare(self, name, body, header=None):
+        """Write a run's header and deck into a new folder; returns what run_side_by_side takes."""
+        folder = os.path.join(self.folder, name)
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
         body = LEAF_INCLUDE.sub("", body)
-        body = body.replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        body = body.replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", environment("PDK_ROOT"))
         title, _, rest = body.partition("\n")
-        with open(os.path.join(self.folder, f"{name}.header.spice"), "w") as handle:
+        with open(os.path.join(folder, f"{name}.header.spice"), "w") as handle:
             handle.write(header or self.header)
-        deck = os.path.join(self.folder, f"{name}.sp")
+        deck = os.path.join(folder, f"{name}.sp")
         with open(deck, "w") as handle:
-            handle.write(f"{title}\n.include {name}.header.spice\n.include {os.environ['SIGNOFF_NETLIST']}\n{rest}")
+            handle.write(f"{title}\n.include {name}.header.spice\n.include {environment('SIGNOFF_NETLIST')}\n{rest}")
             if not rest.rstrip().endswith(".end"):
                 handle.write("\n.end\n")
-        log = open(os.path.join(self.folder, f"{name}.log"), "w")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        return name, process, log
+        return name, ["ngspice", "-b", deck], folder
 
-    def finish(self, started):
-        name, process, log = started
-        process.wait()
-        log.close()
-        with open(os.path.join(self.folder, f"{name}.log")) as handle:
+    def path(self, name, file):
+        return os.path.join(self.folder, name, file)
+
+
+def run_side_by_side(runs, limit=PARALLEL_RUNS):
+    """Output of each (name, command, folder), at most `limit` at once and started in order.
+
+    A failed run ends the others and raises.
+    """
+    lock = threading.Lock()
+    started = []
+    stopping = threading.Event()
+
+    def one(name, command, folder):
+        log_path = os.path.join(folder, f"{name}.log")
+        with open(log_path, "w") as log:
+            with lock:
+                if stopping.is_set():
+                    return None
+                process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                started.append(process)
+            process.wait()
+        with open(log_path) as handle:
             output = handle.read()
         if process.returncode != 0 or re.search(r"^\s*Error", output, re.M):
-            raise waveform.WaveformError(f"ngspice failed on {name}: see {name}.log")
+            raise waveform.WaveformError(f"ngspice failed on {name}: see {log_path}")
         return output
 
-    def run(self, name, body, header=None):
-        return self.finish(self.start(name, body, header))
-
-    def deck(self, name, path, header=None):
-        return self.run(name, read_deck(path), header)
-
-    def path(self, name):
-        return os.path.join(self.folder, name)
+    outputs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=limit) as pool:
+        futures = {pool.submit(one, *run): run[0] for run in runs}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                outputs[futures[future]] = future.result()
+        except BaseException:
+            with lock:
+                stopping.set()
+                for process in started:
+                    if process.poll() is None:
+                        process.kill()
+            pool.shutdown(cancel_futures=True)
+            raise
+    return {name: outputs[name] for name, _, _ in runs}
 
 
 def read_deck(path):
@@ -77,14 +116,9 @@ def read_deck(path):
 
 # ota, capacitor and headroom term
 
-def front_end(runner):
-    output = runner.deck("headroom", "bench/headroom.sp")
-    levels = sorted(int(level) for level in re.findall(r"^ota_gain_db_at_(\d+)mv\s*=", output, re.M))
-    if len(levels) < 3:
-        raise waveform.WaveformError("headroom run printed no ota gain curve")
-    gain = [10 ** (printed(output, f"ota_gain_db_at_{level}mv") / 20) for level in levels]
-    table = waveform.read(runner.path("headroom.dat"),
-                          ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"])
+def front_end(output, table):
+    """OTA gain curve, capacitance, OTA offset and charge loss from the headroom deck's output and record."""
+    curve = headroom.gain_curve(output)
     record = headroom.integration(table)
     # junction level from the pair's current, which the bench writes at the bench's own resistors
     detector = 50e3 * (1 - 0.03 * HEADROOM_KELVIN)
@@ -93,8 +127,8 @@ def front_end(runner):
     offset = junction - model.VCM
     measured_loss = 1 - record.stored / abs(record.reference)
     return {
-        "ota_levels": tuple(level / 1000 for level in levels),
-        "ota_gain": tuple(gain),
+        "ota_levels": tuple(level / 1000 for level in curve),
+        "ota_gain": tuple(10 ** (gain / 20) for gain in curve.values()),
         "capacitance": record.capacitance,
         "ota_offset": offset,
         "measured_loss": measured_loss,
@@ -112,33 +146,24 @@ def headroom_term(parameters, measured_loss):
 
 # mirror, comparator
 
-def mirror(runner):
-    return printed(runner.deck("mirror", "bench/mirror.sp"), "ratio")
-
-
-def comparator(runner):
+def comparator(output, folder, noise_output):
     """Trip level, delay against overdrive and noise of the comparator.
 
     Near balance the latch's decision depends on its history, so the trip level is the lowest input at which
     the comparator first trips under the column's own ramp, from eight starting levels an eighth of a ramp
     clock apart. The delays of those trips give the delay against overdrive.
     """
-    output = runner.deck("comparator", "bench/model/comparator.sp")
     static = printed(output, "trip_mv") / 1000
     if abs(static) > TRIP_RANGE_VOLTS - 1e-3:
-        # no trip level in range: the comparator decides one way whatever its input
-        print(f"note: no comparator trip level within {TRIP_RANGE_VOLTS} V of vcm, delay taken as none")
-        return static, (1e-9, 1.0), (0.0, 0.0), 0.0
+        raise waveform.WaveformError(f"no comparator trip level within {TRIP_RANGE_VOLTS} V of vcm "
+                                     f"(bisection ended at {1000 * static:.1f} mV)")
     trips = []
     for start in RAMP_STARTS:
-        table = waveform.read(runner.path(f"ramp_{start}.dat"), ["time", "v(decision)", "v(clock)", "v(level)", "v(vcm)"])
+        table = waveform.read(os.path.join(folder, f"ramp_{start}.dat"),
+                              ["time", "v(decision)", "v(clock)", "v(level)", "v(vcm)"])
         trips.append(ramp_trip(table))
     trip, overdrive, delay = trip_table(trips)
-    # the noise bench's body has no title line of its own
-    with open("bench/noise/comparator.sp") as handle:
-        body = "comparator noise at its threshold\n" + handle.read()
-    noise = printed(runner.run("comparator_noise", body), "comparator_noise_uv")
-    return trip, overdrive, delay, noise * 1e-6
+    return trip, overdrive, delay, 1e-6 * printed(noise_output, "comparator_noise_uv")
 
 
 # as set in bench/model/comparator.sp
@@ -232,17 +257,13 @@ wrdata balance.dat v(xcomparator.preamp_plus,xcomparator.preamp_minus)
 """
 
 
-def mismatch(runner):
+def mismatch(outputs, runner):
     ratio, offset, threshold = [], [], []
     for seed in MISMATCH_SEEDS:
-        output = runner.run(f"front_end_{seed}", FRONT_END_DECK, runner.mismatch_header(seed))
+        output = outputs[f"front_end_{seed}"]
         ratio.append(printed(output, "ratio"))
         offset.append(printed(output, "vos"))
-        if os.path.exists(runner.path("balance.dat")):
-            os.remove(runner.path("balance.dat"))
-        runner.run(f"comparator_{seed}", COMPARATOR_DECK, runner.mismatch_header(seed))
-        table = waveform.read(runner.path("balance.dat"), min_rows=100)
-        os.replace(runner.path("balance.dat"), runner.path(f"balance_{seed}.dat"))
+        table = waveform.read(runner.path(f"comparator_{seed}", "balance.dat"), min_rows=100)
         threshold.append(balance_level(table) - model.VCM)
     return np.array(ratio), np.array(offset), np.array(threshold)
 
@@ -303,31 +324,42 @@ def main():
         record(arguments)
         return
     runner = Runner(waveform.run_folder())
-    # the transistor conversions take longest, so they run beside the block runs
-    conversions = runner.start("conversions", read_deck("bench/model/conversions.sp"))
+    # the noise bench's body has no title line of its own
+    with open("bench/noise/comparator.sp") as handle:
+        comparator_noise = "comparator noise at its threshold\n" + handle.read()
 
-    try:
-        figures = front_end(runner)
-        measured_loss = figures.pop("measured_loss")
-        trip, overdrive, delay, noise = comparator(runner)
-        parameters = model.Parameters(mirror_ratio=mirror(runner), threshold=trip, overdrive=overdrive,
-                                      delay=delay, comparator_noise=noise, **figures)
-        parameters.headroom_loss = headroom_term(parameters, measured_loss)
-        ratio, offset, threshold = mismatch(runner)
-        with open(runner.path("parameters.json"), "w") as handle:
-            saved = {**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
-                     "mismatch_offset": offset.tolist(), "mismatch_threshold": threshold.tolist()}
-            json.dump(saved, handle, indent=1)
+    # the transistor conversions take longest, so they start first
+    runs = [
+        runner.prepare("conversions", read_deck("bench/model/conversions.sp")),
+        runner.prepare("headroom", read_deck("bench/headroom.sp")),
+        runner.prepare("comparator", read_deck("bench/model/comparator.sp")),
+        runner.prepare("comparator_noise", comparator_noise),
+        runner.prepare("mirror", read_deck("bench/mirror.sp")),
+    ]
+    for seed in MISMATCH_SEEDS:
+        runs.append(runner.prepare(f"front_end_{seed}", FRONT_END_DECK, runner.mismatch_header(seed)))
+        runs.append(runner.prepare(f"comparator_{seed}", COMPARATOR_DECK, runner.mismatch_header(seed)))
+    outputs = run_side_by_side(runs)
 
-        kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
-        linearity = model.inl(kelvin, parameters)
-        fpn = model.fixed_pattern(parameters, ratio, offset, threshold, arguments.columns, FPN_SEED)
-        model_step = model.step(parameters, 0.5, 2.0)
-    except BaseException:
-        conversions[1].kill()
-        raise
-    runner.finish(conversions)
-    code_0p5k, code_2k = conversion_codes(runner.path("conversions.dat"))
+    # block figures in a fixed order, whatever order the runs ended in
+    figures = front_end(outputs["headroom"], waveform.read(runner.path("headroom", "headroom.dat"), HEADROOM_COLUMNS))
+    measured_loss = figures.pop("measured_loss")
+    trip, overdrive, delay, noise = comparator(outputs["comparator"], os.path.join(runner.folder, "comparator"),
+                                               outputs["comparator_noise"])
+    parameters = model.Parameters(mirror_ratio=printed(outputs["mirror"], "ratio"), threshold=trip,
+                                  overdrive=overdrive, delay=delay, comparator_noise=noise, **figures)
+    parameters.headroom_loss = headroom_term(parameters, measured_loss)
+    ratio, offset, threshold = mismatch(outputs, runner)
+    with open(os.path.join(runner.folder, "parameters.json"), "w") as handle:
+        saved = {**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
+                 "mismatch_offset": offset.tolist(), "mismatch_threshold": threshold.tolist()}
+        json.dump(saved, handle, indent=1)
+
+    kelvin = np.arange(0, 4 + 1e-9, arguments.step_mk / 1000)
+    linearity = model.inl(kelvin, parameters)
+    fpn = model.fixed_pattern(parameters, ratio, offset, threshold, arguments.columns, FPN_SEED)
+    model_step = model.step(parameters, 0.5, 2.0)
+    code_0p5k, code_2k = conversion_codes(runner.path("conversions", "conversions.dat"))
 
     print("note: parameters from block runs at this corner, transistor conversions at 0.5 and 2 K in the same run")
     waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)
