@@ -8,9 +8,7 @@ import reports
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
-LIBERTY = os.path.join(PDK, "lib")
-CELL_MODELS = [os.path.join(PDK, "verilog", name) for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v28.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -27,8 +25,24 @@ def fail(message):
     sys.exit(1)
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+def liberty(name):
+    return os.path.join(environment("PDK_ROOT"), CELL_LIBRARY, "lib", name)
+
+
+def cell_models():
+    return [os.path.join(environment("PDK_ROOT"), CELL_LIBRARY, "verilog", name)
+            for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+
+
 def run_flow(work, target="finish"):
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    flow_home = environment("FLOW_HOME")
     command = [
         "make", "-C", flow_home,
         f"DESIGN_CONFIG={FLOW}/config.mk",
@@ -60,7 +74,7 @@ def run_activity(results, work):
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     netlist = os.path.join(results, "6_final.v")
-    for path in [netlist] + CELL_MODELS:
+    for path in [netlist] + cell_models():
         if not os.path.isfile(path):
             fail(f"missing {path}")
     for name in ("iverilog", "vvp"):
@@ -69,7 +83,7 @@ def run_activity(results, work):
 
     # the cell models need FUNCTIONAL, and UNIT_DELAY for their flip-flops
     run_logged(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", f"{BENCH}.vvp", "-s", BENCH,
-                os.path.join(FLOW, f"{BENCH}.sv"), netlist] + CELL_MODELS, folder, "build.log")
+                os.path.join(FLOW, f"{BENCH}.sv"), netlist] + cell_models(), folder, "build.log")
     dump = os.path.join(folder, "activity.vcd")
     text = run_logged(["vvp", "-n", f"{BENCH}.vvp", f"+vcd={dump}"], folder, "bench.log")
     failures = reports.activity_failures(text)
@@ -85,10 +99,10 @@ def run_activity(results, work):
     return dump
 
 
-def run_report(name, liberty, results, work, script="report.tcl", **extra):
+def run_report(name, library, results, work, script="report.tcl", **extra):
     environment = dict(os.environ)
     environment.update(
-        REPORT_LIBERTY=os.path.join(LIBERTY, liberty),
+        REPORT_LIBERTY=liberty(library),
         REPORT_ODB=os.path.join(results, "6_final.odb"),
         REPORT_SPEF=os.path.join(results, "6_final.spef"),
         REPORT_SDC=os.path.join(FLOW, "constraint.sdc"),
@@ -107,6 +121,8 @@ def run_report(name, liberty, results, work, script="report.tcl", **extra):
 
 
 def main():
+    for name in ("PDK_ROOT", "FLOW_HOME"):
+        environment(name)
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow"))
     orfs = os.path.join(work, "orfs")
     shutil.rmtree(orfs, ignore_errors=True)
@@ -135,8 +151,8 @@ def main():
         drc = reports.drc_violations(reports.read(os.path.join(flow_reports, "6_drc.lyrdb")))
 
         setup, hold = {}, {}
-        for corner, liberty in CORNERS.items():
-            text = run_report(corner, liberty, results, work)
+        for corner, library in CORNERS.items():
+            text = run_report(corner, library, results, work)
             setup[corner] = reports.worst_slack(text, "max")
             hold[corner] = reports.worst_slack(text, "min")
 

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
@@ -6,7 +7,11 @@ import klayout.lay as lay
 CELLS = ["ota", "integrator", "mirror", "bias"]
 GAP_UM = 10.0
 
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("render: PDK_ROOT is not set")
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if not os.path.isfile(layers):
+    sys.exit(f"render: missing {layers}")
 output = os.environ.get("RENDER_OUT", "doc/core_layout.png")
 
 core = db.Layout()
@@ -15,6 +20,8 @@ top = core.create_cell("core")
 x = 0.0
 for name in CELLS:
     part = db.Layout()
+    if not os.path.isfile(f"build/gds/{name}.gds"):
+        sys.exit(f"render: missing build/gds/{name}.gds")
     part.read(f"build/gds/{name}.gds")
     source = part.cell(name)
     target = core.create_cell(name)

@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -129,3 +131,15 @@ def test_empty_or_partial_drc_report_raises(text):
 def test_truncated_drc_report_raises():
     with pytest.raises(reports.ReportError):
         reports.drc_violations(reports.read(f"{CASES}/flow_drc_truncated.lyrdb"))
+
+
+@pytest.mark.parametrize("name", ["PDK_ROOT", "FLOW_HOME"])
+def test_unset_kit_or_flow_stops_the_flow(name, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != name}
+    environment.update(PDK_ROOT="/nokit", FLOW_HOME="/nokit/flow", SIGNOFF_DIR=str(tmp_path))
+    del environment[name]
+    script = os.path.join(os.path.dirname(CASES), "..", "flow", "run.py")
+    result = subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert f"{name} is not set" in result.stderr
+    assert not os.listdir(tmp_path)
