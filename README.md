@@ -196,7 +196,9 @@ CI runs `.ci/run`, which calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (d_cosim and
 vlnggen), Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts
-under $FLOW_HOME, and the SKY130 kit under $PDK_ROOT. Python packages are pinned in requirements.txt. The last line of a
+under $FLOW_HOME, and the SKY130 kit under $PDK_ROOT. `make layout-picture` also needs $PYTHON_EXE, a Python
+with KLayout's module. Every script stops with a message when one of these variables is unset. Python
+packages are pinned in requirements.txt. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, which CI prints before it runs.
 
