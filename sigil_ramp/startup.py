@@ -32,8 +32,18 @@ def settle_time(time, supply, currents):
     return settled - t90, True
 
 
+# supply legs of the blocks on the bias lines
+SOURCES = ("vbias_supply", "vota_supply", "vota_ground", "vcomparator_ground")
+# the mirror's current rises as the bench's reference charges its gates, so it is printed apart
+MIRROR_SOURCE = "vmirror_ground"
+
+
 def ramp_columns(ramp):
-    return f"v(v{ramp})", [f"i(v.x{ramp}.{source})" for source in ("vsn", "vsp", "vsnc", "vspc")]
+    return f"v(v{ramp})", [f"i(v.x{ramp}.{source})" for source in SOURCES]
+
+
+def mirror_column(ramp):
+    return f"i(v.x{ramp}.{MIRROR_SOURCE})"
 
 
 def worst_startup(table, ramps):
@@ -54,13 +64,18 @@ def main():
     needed = ["time"]
     for ramp in ramps:
         supply, names = ramp_columns(ramp)
-        needed += [supply] + names
+        needed += [supply, mirror_column(ramp)] + names
     table = waveform.read(os.path.join(waveform.run_folder(), arguments.file), needed)
     each, worst = worst_startup(table, ramps)
     for ramp, (seconds, started) in each.items():
         if not started:
             print(f"note: {ramp} ramp, bias currents never settled within the record")
         print(f"startup_{ramp}_us = {seconds * 1e6:.4g}")
+        supply, _ = ramp_columns(ramp)
+        mirror_seconds, mirror_started = settle_time(table["time"], table[supply], [table[mirror_column(ramp)]])
+        if not mirror_started:
+            print(f"note: {ramp} ramp, mirror current never settled within the record")
+        print(f"mirror_{ramp}_us = {mirror_seconds * 1e6:.4g}")
     waveform.emit("startup_us", worst * 1e6)
 
 

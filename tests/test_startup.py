@@ -19,14 +19,14 @@ def ramp_record(ramp_seconds, tau, final_amps=2e-6, name="fast"):
 def test_known_settling():
     # 5 % is reached at tau * ln 20; the supply passes 90 % at 0.9 us
     record = ramp_record(1e-6, 1e-6)
-    seconds, started = startup.settle_time(TIME, record["v(vfast)"], [record["i(v.xfast.vsn)"]])
+    seconds, started = startup.settle_time(TIME, record["v(vfast)"], [record["i(v.xfast.vbias_supply)"]])
     assert started
     assert seconds == pytest.approx(np.log(20) * 1e-6 - 0.9e-6, abs=5e-9)
 
 
 def test_never_started_reads_long():
     record = ramp_record(1e-6, 1e-6, final_amps=0.0)
-    seconds, started = startup.settle_time(TIME, record["v(vfast)"], [record["i(v.xfast.vsn)"]])
+    seconds, started = startup.settle_time(TIME, record["v(vfast)"], [record["i(v.xfast.vbias_supply)"]])
     assert not started
     assert seconds == pytest.approx(20e-6 - 0.9e-6, rel=1e-3)
 
