@@ -67,6 +67,7 @@ iinject 0 ota_out dc 0 ac {inject_current}
 set num_threads=1
 save ota_out out sum i(vinject)
 
+* least distance of the loop's phase from -180 deg below the crossing, printed in each state
 * reset
 alterparam reset_level=1
 alterparam integrate_level=0
@@ -92,6 +93,9 @@ let margin_reset = 180 + phase_reset
 let unity_reset = crossing_reset / 1e6
 echo "phase_margin_deg = $&margin_reset"
 echo "unity_gain_mhz = $&unity_reset"
+let distance_reset = abs(loop_reset_deg + 180) + 1e6 * (real(frequency) ge crossing_reset)
+let clearance_reset = vecmin(distance_reset)
+echo "phase_clearance_reset_deg = $&clearance_reset"
 
 * integrate, out held 0.25 V below sum
 alterparam reset_level=0
@@ -118,6 +122,9 @@ let margin_integrate = 180 + phase_integrate
 let unity_integrate = crossing_integrate / 1e6
 echo "phase_margin_deg = $&margin_integrate"
 echo "unity_gain_mhz = $&unity_integrate"
+let distance_integrate = abs(loop_integrate_deg + 180) + 1e6 * (real(frequency) ge crossing_integrate)
+let clearance_integrate = vecmin(distance_integrate)
+echo "phase_clearance_integrate_deg = $&clearance_integrate"
 
 * de-integrate, mirror on sum, out held 0.25 V below sum
 alterparam reset_level=0
@@ -144,5 +151,8 @@ let margin_deintegrate = 180 + phase_deintegrate
 let unity_deintegrate = crossing_deintegrate / 1e6
 echo "phase_margin_deg = $&margin_deintegrate"
 echo "unity_gain_mhz = $&unity_deintegrate"
+let distance_deintegrate = abs(loop_deintegrate_deg + 180) + 1e6 * (real(frequency) ge crossing_deintegrate)
+let clearance_deintegrate = vecmin(distance_deintegrate)
+echo "phase_clearance_deintegrate_deg = $&clearance_deintegrate"
 .endc
 .end
