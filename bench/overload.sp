@@ -1,0 +1,77 @@
+whole column, a 2 K conversion, an over-range 8 K conversion, then 2 K again, logic in d_cosim
+
+.include $ROOT/design/column.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param tclk=50n
+* slot starts
+* A 2 K slot holds 8 + 32 + 206 + 1 clocks after the start is sampled, for a count of about 200 at
+* ss_cold with S = 65 after reset. The 8 K slot holds the full 511 and its done clock.
+.param t0=1u t1=13.4u t2=41.2u tstop=53.6u
+
+* supplies
+* vdd_logic feeds the clock and control buffers, as in the column bench
+vdd_source vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+
+xcolumn vdd 0 in vcm iref clk reset integrate deintegrate comp column
+
+* bolometer pair
+vdetector detector_source 0 1.25
+rdetector_source detector_source detector_bias 10
+vreference reference_source 0 0.55
+rreference_source reference_source reference_bias 10
+bdetector detector_bias in i = (v(detector_bias) - v(in)) / (50k * (1 - 0.03 * v(temperature)))
+breference in reference_bias i = (v(in) - v(reference_bias)) / 50k
+cline in 0 2p
+* temperature rise of the detector in kelvin, stepped while the input is steered to vcm
+vtemperature temperature 0 pwl(0 2 {t1-200n} 2 {t1-190n} 8 {t2-200n} 8 {t2-190n} 2)
+
+* virtual ground
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 10
+
+* reference current
+ireference vdd iref dc 1u
+rreference vdd iref 1g
+creference iref 0 2p
+
+* clock, buffered for real edges
+vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
+xclock clock_source 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
+
+* reset and start, no calibration
+* rst_n falls at 20 ns rather than sitting low from time zero, since d_cosim passes no falling edge
+* at time zero and the logic's asynchronous reset would never fire, leaving S at 0 instead of 65.
+vrst_n rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 200n 0 201n {vdd})
+vcal cal 0 0
+vstart start 0 pwl(0 0
++ {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0
++ {t1+10n} 0 {t1+11n} {vdd} {t1+70n} {vdd} {t1+71n} 0
++ {t2+10n} 0 {t2+11n} {vdd} {t2+70n} {vdd} {t2+71n} 0)
+
+* logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model control d_cosim simulation="$ROOT/build/control_cosim.so"
+ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
+acontrol [cal_d comp_d start_d rst_n_d clk_d]
++ [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
+aoutputs [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [reset_logic integrate_logic deintegrate_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
+
+* output buffers of the logic block
+xreset reset_logic 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
+xintegrate integrate_logic 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
+xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_hd__buf_2
+
+.save v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcolumn.out)
+
+.control
+set num_threads=1
+tran 5n 53.6u
+set wr_singlescale
+set wr_vecnames
+wrdata overload.dat v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcolumn.out)
+.endc
+.end
