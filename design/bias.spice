@@ -18,10 +18,8 @@ xmn4 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xmp4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about vdd - 0.85 V, for lvt cascodes
 
 * start-up
-* The pull-up stays on while running: xmn5 holds st a few mV above vss, and the branch keeps drawing
-* 0.42 uA at tt, 0.23 uA at ss_cold and ss_cold_low_passives, 0.64 uA at ff_hot and 0.33 uA at
-* ff_hot_low_supply (extracted, with the column's loads, startup runs build/sim-startup-core-*, 2026-12-23).
-xmp5a vdd vss st1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; weak pull-up, about 0.1 uA
+* the pull-up stays on while running, xmn5 holding st a few mV above vss
+xmp5a vdd vss st1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; weak pull-up, 0.23 to 0.64 uA for good
 xmp5b st1 vss st vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmn5 st nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds st low once running
 xmn6 pbias st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kick, off once running

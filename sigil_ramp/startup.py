@@ -38,17 +38,13 @@ def settle_time(time, supply, currents):
 
 
 # supply legs of the blocks on the bias lines
-SOURCES = ("vbias_supply", "vota_supply", "vota_ground", "vcomparator_ground")
-# the mirror's current rises as the bench's reference charges its gates, so it is printed apart
-MIRROR_SOURCE = "vmirror_ground"
+# The mirror's current also waits for the bench's reference to charge its gates, which is slower
+# than the bias lines; it counts all the same, since a conversion needs it.
+SOURCES = ("vbias_supply", "vota_supply", "vota_ground", "vcomparator_ground", "vmirror_ground")
 
 
 def ramp_columns(ramp):
     return f"v(v{ramp})", [f"i(v.x{ramp}.{source})" for source in SOURCES]
-
-
-def mirror_column(ramp):
-    return f"i(v.x{ramp}.{MIRROR_SOURCE})"
 
 
 def worst_startup(table, ramps):
@@ -69,18 +65,13 @@ def main():
     needed = ["time"]
     for ramp in ramps:
         supply, names = ramp_columns(ramp)
-        needed += [supply, mirror_column(ramp)] + names
+        needed += [supply] + names
     table = waveform.read(os.path.join(waveform.run_folder(), arguments.file), needed)
     each, worst = worst_startup(table, ramps)
     for ramp, (seconds, started) in each.items():
         if not started:
             print(f"note: {ramp} ramp, bias currents never settled within the record")
         print(f"startup_{ramp}_us = {seconds * 1e6:.4g}")
-        supply, _ = ramp_columns(ramp)
-        mirror_seconds, mirror_started = settle_time(table["time"], table[supply], [table[mirror_column(ramp)]])
-        if not mirror_started:
-            print(f"note: {ramp} ramp, mirror current never settled within the record")
-        print(f"mirror_{ramp}_us = {mirror_seconds * 1e6:.4g}")
     waveform.emit("startup_us", worst * 1e6)
 
 

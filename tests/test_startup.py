@@ -110,7 +110,7 @@ def test_record_without_a_current_fails(tmp_path, monkeypatch):
     columns = {"time": TIME}
     columns.update(ramp_record(1e-6, 1e-6, name="fast"))
     columns.update(ramp_record(10e-6, 1e-6, name="slow"))
-    del columns["i(v.xslow.vspc)"]
+    del columns[startup.ramp_columns("slow")[1][-1]]
     write_record(tmp_path / "startup.dat", columns)
     with pytest.raises(startup.waveform.WaveformError, match="no column"):
         run_main(monkeypatch, tmp_path, "startup.dat")

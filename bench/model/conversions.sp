@@ -41,7 +41,8 @@ xclock clock_source 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
 
 * reset and start, no calibration
 * start is sampled by the clock edge 40 ns after it rises.
-vrst_n rst_n 0 pwl(0 0 200n 0 201n {vdd})
+* rst_n falls at 20 ns, since d_cosim passes the logic no edge at time zero
+vrst_n rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 200n 0 201n {vdd})
 vcal cal 0 0
 vstart start 0 pwl(0 0
 + {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0

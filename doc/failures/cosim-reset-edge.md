@@ -10,7 +10,7 @@ reset reads 0 at 100 ns and a conversion that trips at the first decision reads 
 with rst_n falling at 20 ns, reset reads 1 and the same conversion clamps to 0 with overflow set. Silicon
 resets on the level, so the logic itself is not at fault.
 
-The overload bench now drives rst_n high until 20 ns and then low until 200 ns. The column bench still holds
-rst_n low from time zero. Its staircase is unaffected because the calibration conversion loads S before any
-calibrated code. Its logic's reset output should likewise read low, not high, for the first 200 ns, as in
-the logic-only deck; that was not checked in a column run.
+Every bench that runs the logic in d_cosim (column, overload, the model's conversions and power-up) now
+drives rst_n high until 20 ns and low until 200 ns, so the logic starts from its reset state. The column
+bench's staircase was not affected before, because the calibration conversion loads S before any calibrated
+code.
