@@ -102,7 +102,7 @@ design/column.spice wires them and is included by the testbenches.
 | integrator | 5 pF cap_mim_m3_1 in four units, 9.8 pF sense load, reset gate, steering gate, dump gates to vcm and to out, sense gates (lvt, PMOS n-well on vcm), local logic | vdd vss out sum in vcm sense reset integrate |
 | mirror | 8 input units and 1 output unit, each a stack of three W = 1 um, L = 20 um devices, lvt cascodes, output steered to sum or vcm | vdd vss iref sum vcm deintegrate ncas |
 | comparator | NMOS preamplifier with res_high_po loads, threshold from a copy of Iref in a res_high_po decoupled by 5 pF, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias iref |
-| bias | beta multiplier with res_high_po and a start-up branch that turns itself off | vdd vss nbias ncas pbias pcas |
+| bias | beta multiplier with res_high_po; a start-up kick that turns off once running, fed by a weak pull-up that keeps drawing 0.23 to 0.64 uA | vdd vss nbias ncas pbias pcas |
 
 In reset the bolometer current flows into the OTA's output through a dump gate, so the output stage already
 sinks it when integration starts and the compensation capacitor takes no charge at that edge. The OTA senses
@@ -139,7 +139,7 @@ corners and at two crossings where a block once missed a row.
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
 | headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz |
-| startup | bias block from zero current, supply ramps of 1 us and 100 us | startup_us |
+| startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
 | noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
 | offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
 | model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K in the same run | inl_lsb, agreement_lsb, count_0k, gain_error_pct, fpn_* |
