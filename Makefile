@@ -24,13 +24,23 @@ column: all
 pytest: venv
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each with its own log, which is printed once all have ended
 signoff: all
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( started=$$(date +%s); \
+	      signoff run $$config -j $(JOBS) > build/logs/signoff-$$name.log 2>&1; \
+	      echo $$? > build/logs/signoff-$$name.status; \
+	      echo $$(( $$(date +%s) - started )) > build/logs/signoff-$$name.seconds ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    started=$$(date +%s); \
-	    signoff run $$config -j $(JOBS) || exit 1; \
-	    echo "== $$config took $$(( $$(date +%s) - started )) s"; \
-	done
+	    cat build/logs/signoff-$$name.log; \
+	    echo "== $$config took $$(cat build/logs/signoff-$$name.seconds) s, exit $$(cat build/logs/signoff-$$name.status)"; \
+	    test "$$(cat build/logs/signoff-$$name.status)" = 0 || failed=1; \
+	done; test $$failed = 0
 
 test: pytest signoff
 

@@ -364,7 +364,8 @@ def main():
     print("note: parameters from block runs at this corner, transistor conversions at 0.5 and 2 K in the same run")
     waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)
     waveform.emit("ota_offset_mv", 1000 * parameters.ota_offset)
-    waveform.emit("ota_gain_db_min", 20 * np.log10(min(parameters.ota_gain)))
+    curve = {round(1000 * level): 20 * np.log10(gain) for level, gain in zip(parameters.ota_levels, parameters.ota_gain)}
+    waveform.emit("ota_gain_db_min", headroom.least_gain(curve))
     waveform.emit("headroom_term_pct", 100 * parameters.headroom_loss)
     waveform.emit("mirror_ratio", parameters.mirror_ratio)
     waveform.emit("threshold_mv", 1000 * parameters.threshold)
