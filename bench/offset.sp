@@ -21,7 +21,7 @@ vintegrate integrate 0 0
 * comparator alone, its input held at vcm + xin through the integrator's output resistance
 vlevel level_source vcm {xin}
 rlevel level_source level 1k
-xcomparator vdd 0 level vcm clock decision nbias pbias iref comparator
+xcomparator vdd 0 level vcm clock decision nbias pbias iref ncas comparator
 iref vdd iref 1u
 rirefsource iref 0 1g
 xmirror vdd 0 iref mirror_out vcm deintegrate ncas mirror

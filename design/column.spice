@@ -3,7 +3,7 @@
 xota vdd vss vcm sense out nbias ncas pbias pcas ota
 xintegrator vdd vss out sum in vcm sense reset integrate integrator
 xmirror vdd vss iref sum vcm deintegrate ncas mirror
-xcomparator vdd vss out vcm clk comp nbias pbias iref comparator
+xcomparator vdd vss out vcm clk comp nbias pbias iref ncas comparator
 xbias vdd vss nbias ncas pbias pcas bias
 
 * estimated wire loads

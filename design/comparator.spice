@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp vcm clk out nbias pbias iref
+.subckt comparator vdd vss inp vcm clk out nbias pbias iref ncas
 
 * preamplifier
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four bias units, 8 uA
@@ -16,7 +16,11 @@ xfilter preamp_plus preamp_minus sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 ; noise 
 * period; a beta multiplier current would move it with temperature and corner
 xcopya copy_low iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two mirror units, 250 na
 xcopyb copy_mid iref copy_low vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopyc copy_drain iref copy_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyc copy_stack iref copy_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the copy is cascoded from ncas as the mirror's input is, so it conducts only once the mirror does.
+* Uncascoded it takes all of iref while the bias starts, and the capacitor holds that overshoot for microseconds.
+xcascodecopya copy_drain ncas copy_stack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one mirror cascode a unit, same drain level
+xcascodecopyb copy_drain ncas copy_stack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsourcediode copy_drain copy_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long l for 1/f noise
 xsource threshold copy_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xthreshold threshold vcm vss sky130_fd_pr__res_high_po w=0.35 l=267 ; 270 k

@@ -217,7 +217,7 @@ xbias vdd 0 nbias ncas pbias pcas bias
 iref vdd iref 1u
 xmirror vdd 0 iref mirror_out vcm 0 ncas mirror
 vmirror mirror_out 0 0.9
-xcomparator vdd 0 level vcm vdd decision nbias pbias iref comparator
+xcomparator vdd 0 level vcm vdd decision nbias pbias iref ncas comparator
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vmirror_out mirror_out 0 0.9
 vlevel level_source vcm pwl(0 {base-5m-ramp*15m+ramp*start} 60n {base-5m-ramp*15m+ramp*start}
 + 61n {base+step-ramp*20m+ramp*start} 1.3u {base+step-ramp*20m+ramp*start+ramp*1.25m*1239n/50n})
 rlevel level_source level 1k
-xcomparator vdd 0 level vcm clock decision nbias pbias iref comparator
+xcomparator vdd 0 level vcm clock decision nbias pbias iref ncas comparator
 cdecision decision 0 5f
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclock clock_source clock 100

@@ -10,7 +10,7 @@ rirefsource iref 0 1g
 xmirror vdd 0 iref mirror_out vcm deintegrate ncas mirror
 vdeintegrate deintegrate 0 0
 vmirror_out mirror_out 0 0.9
-xcomparator vdd 0 inp vcm clk out nbias pbias iref comparator
+xcomparator vdd 0 inp vcm clk out nbias pbias iref ncas comparator
 cout out 0 5f
 
 * latch input pair at the start of evaluation, tail on and every node precharged

@@ -18,7 +18,7 @@ xota vdd 0 vcm sense out nbias ncas pbias pcas ota
 xintegrator vdd 0 out sum integrator_in vcm sense reset integrate integrator
 xmirror vdd 0 iref mirror_sum vcm deintegrate ncas mirror
 vclk clk 0 {vdd}
-xcomparator vdd 0 out vcm clk comp nbias pbias iref comparator
+xcomparator vdd 0 out vcm clk comp nbias pbias iref ncas comparator
 
 * noiseless probe current into out, for the preamplifier's transfer from out
 iprobe 0 out dc 0 ac 1
