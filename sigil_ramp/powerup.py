@@ -1,0 +1,118 @@
+import os
+import re
+
+import numpy as np
+
+from . import readout, waveform
+from .model_bench import Runner, read_deck
+
+DECK = "bench/powerup.sp"
+RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)
+# supply ramps of the two cases, each case its own ngspice run in its own folder
+RAMPS = {"1us": "1u", "100us": "100u"}
+COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", "threshold"] + readout.BITS
+# half an LSB at the integrator output
+THRESHOLD_BAND_VOLTS = 0.625e-3
+
+
+def case_deck(text, ramp):
+    if len(RAMP_LINE.findall(text)) != 1:
+        raise waveform.WaveformError(f"{DECK}: no single '.param ramp=' line")
+    return RAMP_LINE.sub(f".param ramp={ramp}", text)
+
+
+def calibration_error(results):
+    """The first calibration's raw count minus the late one's, in LSB."""
+    if len(results) != 2:
+        raise waveform.WaveformError(f"{len(results)} conversions, expected 2 calibrations")
+    first, late = results
+    for name, conversion in (("first", first), ("late", late)):
+        # the code is the raw count limited to 255, so a flagged count is no count at all
+        if conversion.overflow:
+            raise waveform.WaveformError(f"the {name} calibration overflowed")
+    return first.code - late.code
+
+
+def threshold_settling(table, valid, results):
+    """Seconds from the supply valid to the threshold's last step outside half an LSB of its settled level.
+
+    Every conversion moves the threshold by about a millivolt through the preamplifier's input pair, so only
+    the time before the first calibration counts, and the settled level is read where the late one starts.
+    A threshold still outside the band at the first calibration reads as that whole time, with a note.
+    """
+    time = table["time"]
+    threshold = table["threshold"]
+    first, late = results
+    window = (time >= valid) & (time <= first.start)
+    if window.sum() < 2:
+        raise waveform.WaveformError("no samples between the supply valid and the first calibration")
+    final = waveform.at(time, threshold, late.start)
+    outside = np.nonzero(window & (np.abs(threshold - final) > THRESHOLD_BAND_VOLTS))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == np.nonzero(window)[0][-1]:
+        print(f"note: threshold {1000 * (threshold[outside[-1]] - final):.3f} mV off its settled level at the first calibration")
+        return float(first.start - valid)
+    return float(time[outside[-1] + 1] - valid)
+
+
+def worst(values):
+    """The value of larger magnitude."""
+    if not values:
+        raise waveform.WaveformError("no case to pick from")
+    return max(values, key=abs)
+
+
+def case_figures(path, ramp_seconds):
+    table = waveform.read(path, COLUMNS)
+    results = readout.codes(table)
+    error = calibration_error(results)
+    return {
+        "count_first": results[0].code,
+        "count_late": results[1].code,
+        "calibration_error_lsb": error,
+        "threshold_settle_us": 1e6 * threshold_settling(table, ramp_seconds, results),
+    }
+
+
+def seconds(value):
+    match = re.fullmatch(r"([0-9.]+)u", value)
+    if not match:
+        raise waveform.WaveformError(f"ramp {value} is not in microseconds")
+    return float(match.group(1)) * 1e-6
+
+
+def main():
+    folder = waveform.run_folder()
+    text = read_deck(DECK)
+
+    # both cases side by side, one thread each
+    started = []
+    for name, ramp in RAMPS.items():
+        case_folder = os.path.join(folder, f"ramp_{name}")
+        os.makedirs(case_folder, exist_ok=True)
+        runner = Runner(case_folder)
+        started.append((name, runner, runner.start("powerup", case_deck(text, ramp))))
+    failure = None
+    for name, runner, run in started:
+        try:
+            runner.finish(run)
+        except waveform.WaveformError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+
+    each = {}
+    for name, runner, _ in started:
+        each[name] = case_figures(runner.path("powerup.dat"), seconds(RAMPS[name]))
+    for name, figures in each.items():
+        print(f"count_first_{name} = {figures['count_first']}")
+        print(f"count_late_{name} = {figures['count_late']}")
+        waveform.emit(f"calibration_error_{name}_lsb", figures["calibration_error_lsb"])
+        waveform.emit(f"threshold_settle_{name}_us", figures["threshold_settle_us"])
+    waveform.emit("calibration_error_lsb", worst([figures["calibration_error_lsb"] for figures in each.values()]))
+    waveform.emit("threshold_settle_us", max(figures["threshold_settle_us"] for figures in each.values()))
+
+
+if __name__ == "__main__":
+    waveform.main_guard(main)
