@@ -13,6 +13,9 @@ RAMPS = {"1us": "1u", "100us": "100u"}
 COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", "threshold"] + readout.BITS
 # half an LSB at the integrator output
 THRESHOLD_BAND_VOLTS = 0.625e-3
+# the clock restarts 10 clocks ahead of each calibration (bench/powerup.sp), so the threshold is read
+# twice that ahead
+QUIET_SECONDS = 1e-6
 
 
 def case_deck(text, ramp):
@@ -36,23 +39,24 @@ def calibration_error(results):
 def threshold_settling(table, valid, results):
     """Seconds from the supply valid to the threshold's last step outside half an LSB of its settled level.
 
-    Every conversion moves the threshold by about a millivolt through the preamplifier's input pair, so only
-    the time before the first calibration counts, and the settled level is read where the late one starts.
-    A threshold still outside the band at the first calibration reads as that whole time, with a note.
+    The clock and every conversion move the threshold by up to a millivolt through the preamplifier's input
+    pair, so only the unclocked time up to the first calibration's lead-in counts, and the settled level is
+    read before the late one's. A threshold still outside the band there reads as that whole time, with a note.
     """
     time = table["time"]
     threshold = table["threshold"]
     first, late = results
-    window = (time >= valid) & (time <= first.start)
+    end = first.start - QUIET_SECONDS
+    window = (time >= valid) & (time <= end)
     if window.sum() < 2:
-        raise waveform.WaveformError("no samples between the supply valid and the first calibration")
-    final = waveform.at(time, threshold, late.start)
+        raise waveform.WaveformError("no unclocked samples between the supply valid and the first calibration")
+    final = waveform.at(time, threshold, late.start - QUIET_SECONDS)
     outside = np.nonzero(window & (np.abs(threshold - final) > THRESHOLD_BAND_VOLTS))[0]
     if len(outside) == 0:
         return 0.0
     if outside[-1] == np.nonzero(window)[0][-1]:
-        print(f"note: threshold {1000 * (threshold[outside[-1]] - final):.3f} mV off its settled level at the first calibration")
-        return float(first.start - valid)
+        print(f"note: threshold {1000 * (threshold[outside[-1]] - final):.3f} mV off its settled level before the first calibration")
+        return float(end - valid)
     return float(time[outside[-1] + 1] - valid)
 
 

@@ -161,7 +161,8 @@ def test_unsettled_threshold_reads_the_whole_wait():
     # 100 mV decaying with 5 us is still 17 mV off at the first calibration, 9 us after the supply valid
     table = record([70, 70], threshold_step=100e-3, settling=5e-6)
     results = readout.codes(table)
-    assert powerup.threshold_settling(table, VALID, results) == pytest.approx(results[0].start - VALID)
+    end = results[0].start - powerup.QUIET_SECONDS
+    assert powerup.threshold_settling(table, VALID, results) == pytest.approx(end - VALID)
 
 
 def test_disturbance_during_a_conversion_is_not_settling():
@@ -169,4 +170,13 @@ def test_disturbance_during_a_conversion_is_not_settling():
     results = readout.codes(table)
     during = (table["time"] > results[0].start + 1e-6) & (table["time"] < results[0].end)
     table["threshold"][during] += 1e-3
+    assert powerup.threshold_settling(table, VALID, results) == 0.0
+
+
+def test_clock_lead_in_is_not_settling():
+    table = record([70, 70])
+    results = readout.codes(table)
+    for conversion in results:
+        lead_in = (table["time"] > conversion.start - 0.5e-6) & (table["time"] < conversion.start)
+        table["threshold"][lead_in] += 1e-3
     assert powerup.threshold_settling(table, VALID, results) == 0.0
