@@ -8,7 +8,9 @@ from .model_bench import Runner, read_deck
 
 DECK = "bench/powerup.sp"
 RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)
-# supply ramps of the two cases, each case its own ngspice run in its own folder
+# supply ramps of the two cases
+# Each case is its own ngspice run in its own folder, side by side. In one deck both columns would share
+# one time step, so each would pay for the other's clocked stretches as well.
 RAMPS = {"1us": "1u", "100us": "100u"}
 COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", "threshold"] + readout.BITS
 # half an LSB at the integrator output
@@ -90,7 +92,7 @@ def main():
     folder = waveform.run_folder()
     text = read_deck(DECK)
 
-    # both cases side by side, one thread each
+    # both cases at once, one thread each
     started = []
     for name, ramp in RAMPS.items():
         case_folder = os.path.join(folder, f"ramp_{name}")
