@@ -8,9 +8,7 @@ bias start-up from zero current on the column's bias loads, supply ramps of 1 us
 * every block on nbias, ncas, pbias and pcas, held in reset
 * Each block draws its supply through its own zero-volt source, so the record holds the currents that
 * the bias lines set: the bias block's branches, the OTA's pbias units (its supply), its fold and
-* output stage returning through its ground, and the comparator's tail on nbias. The mirror's current
-* is recorded too, but it follows the bench's 1 uA reference charging the mirror's gates, not the bias
-* lines, so the start-up figure leaves it out.
+* output stage returning through its ground, the comparator's tail on nbias, and the mirror on ncas.
 .subckt loaded_bias supply vcm_source detector_source reference_source
 vbias_supply supply bias_supply 0
 xbias bias_supply 0 nbias ncas pbias pcas bias
@@ -25,7 +23,7 @@ xmirror supply mirror_ground iref sum vcm deintegrate ncas mirror
 * comparator's loads on the bias lines as kit devices
 * The comparator is not drawn, and the core's configuration admits drawn cells only, so its input
 * stage stands here as in the headroom bench and one deck serves the column and the drawn core. Its
-* pbias port drives no gate, and its threshold copy hangs on iref, not on a bias line.
+* pbias port drives no gate. Its threshold copy hangs on iref, cascoded from ncas.
 xloadinput load_minus out load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xloadreference load_plus vcm load_tail 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xloadtail1 load_tail nbias load_ground 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,11 +33,21 @@ xloadtail4 load_tail nbias load_ground 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58
 vcomparator_ground load_ground 0 0
 xloadminus supply load_minus 0 sky130_fd_pr__res_high_po w=0.69 l=318
 xloadplus supply load_plus 0 sky130_fd_pr__res_high_po w=0.69 l=318
+xcopya copy_low iref load_ground 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyb copy_mid iref copy_low 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyc copy_stack iref copy_mid 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascodecopya copy_drain ncas copy_stack 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascodecopyb copy_drain ncas copy_stack 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsourcediode copy_drain copy_drain supply supply sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads as in the column
-cwout out 0 8f
-cwnbias nbias 0 6f
-cwpbias pbias 0 6f
+* wire loads as in the column (design/column.spice)
+cwout out 0 49f
+cwsum sum 0 40f
+cwsense sense 0 27f
+cwnbias nbias 0 40f
+cwncas ncas 0 40f
+cwpbias pbias 0 40f
+cwpcas pcas 0 40f
 
 * controls as in reset, from gate outputs on the same supply
 * The logic holds reset while rst_n is low, so reset follows the supply.
