@@ -70,6 +70,44 @@ plus 4, its own offset and its corner's pedestal error, and may clip. The calibr
 the power-up sequence and should be repeated when the die temperature has moved. The pedestal drifts by
 0.031 LSB/K at typical (doc/crossings.md).
 
+## Power-up
+
+The bias block starts by itself as the supply rises. The threshold copy is cascoded from the bias block's
+ncas, as the mirror's input is, so it conducts only once the mirror does. The reference current then charges
+the gates of the mirror and the threshold copy (about 7 pF on iref), and the threshold settles through its
+270 kOhm and 5 pF. A calibration conversion started before the threshold has settled stores a wrong S, so the
+first calibration must wait 20 us after the supply and the reference current are valid.
+
+| Step | Action |
+|---|---|
+| 1 | Ramp vdd from zero with rst_n low. |
+| 2 | Supply and Iref valid: vdd within 1.62 to 1.98 V and 1 uA flowing into iref. Release rst_n. |
+| 3 | Wait 20 us. |
+| 4 | Close the shutter and start a calibration conversion (cal high with start). |
+
+The reference current must come from a source that cannot pull iref above vdd. A source that drives iref
+far above its level before the bias block starts leaves the threshold hundreds of millivolts high when the
+mirror turns on (doc/failures/threshold-powerup-overshoot.md).
+
+The power-up testbench ramps the supply, vcm, the bolometer bias and the reference current from zero, holds
+rst_n low until the ramp ends, starts a calibration conversion after the 20 us wait and a late one 60 us
+after the ramp, and compares their raw counts. To save simulation time the clock runs only from 0.5 us before
+each calibration until after its conversion ends. The threshold settling is the time from the end of the ramp
+until the threshold stays within 0.5 LSB (0.625 mV) of its settled level, read with the clock stopped. The
+comparator is a schematic and the other blocks are extracted.
+
+| Corner | Ramp | Threshold settling | First less late calibration | Raw count | Run |
+|---|---|---|---|---|---|
+| tt | 1 us | 10.51 us | 0 LSB | 69 | sim-powerup-tt |
+| tt | 100 us | 1.78 us | 0 LSB | 69 | sim-powerup-tt |
+| ss_cold | 1 us | 12.01 us | 0 LSB | 85 | sim-powerup-ss_cold |
+| ss_cold | 100 us | 2.26 us | 0 LSB | 85 | sim-powerup-ss_cold |
+| ff_hot | 1 us | 9.44 us | 0 LSB | 56 | sim-powerup-ff_hot |
+| ff_hot | 100 us | 1.39 us | 0 LSB | 56 | sim-powerup-ff_hot |
+
+The runs are `signoff sim signoff/column.toml powerup` at each corner of 2026-12-23. The corner-worst
+settling, 12.01 us after a 1 us ramp at ss_cold, leaves 8 us of the wait in hand.
+
 ## Electrical characteristics
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
