@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from . import readout, waveform
-from .model_bench import Runner, read_deck
+from .model_bench import Runner, read_deck, run_side_by_side
 
 DECK = "bench/powerup.sp"
 RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)
@@ -93,24 +93,13 @@ def main():
     text = read_deck(DECK)
 
     # both cases at once, one thread each
-    started = []
-    for name, ramp in RAMPS.items():
-        case_folder = os.path.join(folder, f"ramp_{name}")
-        os.makedirs(case_folder, exist_ok=True)
-        runner = Runner(case_folder)
-        started.append((name, runner, runner.start("powerup", case_deck(text, ramp))))
-    failure = None
-    for name, runner, run in started:
-        try:
-            runner.finish(run)
-        except waveform.WaveformError as error:
-            failure = failure or error
-    if failure:
-        raise failure
+    runner = Runner(folder)
+    runs = [runner.prepare(f"ramp_{name}", case_deck(text, ramp)) for name, ramp in RAMPS.items()]
+    run_side_by_side(runs, limit=len(runs))
 
     each = {}
-    for name, runner, _ in started:
-        each[name] = case_figures(runner.path("powerup.dat"), seconds(RAMPS[name]))
+    for name, ramp in RAMPS.items():
+        each[name] = case_figures(runner.path(f"ramp_{name}", "powerup.dat"), seconds(ramp))
     for name, figures in each.items():
         print(f"count_first_{name} = {figures['count_first']}")
         print(f"count_late_{name} = {figures['count_late']}")

@@ -101,7 +101,7 @@ design/column.spice wires them and is included by the testbenches.
 | ota | NMOS-input folded cascode, cascoded common-source output stage, series RC (13.5 pF in eight MIM units) from the output stage's gate to ground | vdd vss inp inn out nbias ncas pbias pcas |
 | integrator | 5 pF cap_mim_m3_1 in four units, 9.8 pF sense load, reset gate, steering gate, dump gates to vcm and to out, sense gates (lvt, PMOS n-well on vcm), local logic | vdd vss out sum in vcm sense reset integrate |
 | mirror | 8 input units and 1 output unit, each a stack of three W = 1 um, L = 20 um devices, lvt cascodes, output steered to sum or vcm | vdd vss iref sum vcm deintegrate ncas |
-| comparator | NMOS preamplifier with res_high_po loads, threshold from a copy of Iref in a res_high_po decoupled by 5 pF, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias iref |
+| comparator | NMOS preamplifier with res_high_po loads, threshold from a copy of Iref (cascoded from ncas, so it conducts only with the mirror) in a res_high_po decoupled by 5 pF, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias iref ncas |
 | bias | beta multiplier with res_high_po; a start-up kick that turns off once running, fed by a weak pull-up that keeps drawing 0.23 to 0.64 uA | vdd vss nbias ncas pbias pcas |
 
 In reset the bolometer current flows into the OTA's output through a dump gate, so the output stage already
@@ -137,12 +137,14 @@ corners and at two crossings where a block once missed a row.
 |---|---|---|
 | column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches, a calibration conversion at 0 K, then conversions at 0.5, 2, 3.5, 0 and 4 K | count_0k, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw |
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
-| headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
-| ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz |
+| headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
+| ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz, phase_clearance_*_deg (least distance from -180 deg below crossover) |
 | startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
 | noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
 | offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
-| model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K in the same run | inl_lsb, agreement_lsb, count_0k, gain_error_pct, fpn_* |
+| model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, four ngspice runs side by side | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |
+| overload | whole column with the logic: a 2 K conversion, an 8 K conversion that runs to 511 and sets overflow, then 2 K again | overload_recovery_lsb |
+| powerup | whole column with the logic, supply, vcm, bolometer biases and Iref ramped from zero in 1 us and in 100 us (two runs side by side), rst_n released at the end of the ramp, a calibration after the 20 us wait and a late one; the clock runs only around each calibration | calibration_error_lsb, threshold_settle_us |
 | logic | Verilator testbench of control.sv around a behavioural column that trips where the model says, then the Icarus reset test | failures, reset_unknowns |
 | flow | the kit's stock OpenROAD flow on control.sv (sky130hd), timed at the slow and fast Liberty with a 5 % derate, power from a gate-level simulation of back-to-back conversions | setup_slack_ns, hold_slack_ns, violations, power_uw |
 

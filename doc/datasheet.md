@@ -161,7 +161,10 @@ INL of the model at 0.1 mK steps, against the end-point line.
 
 ![noise contributions](datasheet_noise.png)
 
-Input-referred noise contributions at tt, estimates from .noise in each phase of the conversion.
+Input-referred noise contributions at tt, estimates from .noise in each phase of the conversion. The kit's
+res_high_po model makes thermal noise only in ngspice, so the flicker noise of the threshold resistor and of
+the preamplifier's load resistors is missing from the estimate. The estimate is held to 7.2 mK, 0.8 mK under
+the 8 mK limit, to leave room for it.
 
 ![fixed pattern](datasheet_fixed_pattern.png)
 
