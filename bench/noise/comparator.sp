@@ -26,12 +26,22 @@ rlatchminus vdd latch_minus 100 noisy=0
 set num_threads=1
 
 * threshold and gain: the input level where the preamplifier outputs balance, and the slope there
-dc vinp 0.90 1.10 0.0001
+* A 1 mV sweep finds the balance and a 0.1 mV sweep around it, on the same grid from 0.90 V, reads the
+* level and the slope; one 0.1 mV sweep over the whole range costs 2,000 operating points.
+dc vinp 0.90 1.10 0.001
+let coarse = v(xcomparator.preamp_plus) - v(xcomparator.preamp_minus)
+let coarse_below = coarse lt 0
+let coarse_index = floor(mean(coarse_below) * length(coarse_below))
+let fine_start = 0.90 + 0.001 * coarse_index - 0.0015
+let fine_stop = fine_start + 0.002
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+dc vinp $fine_start $fine_stop 0.0001
 let balance = v(xcomparator.preamp_plus) - v(xcomparator.preamp_minus)
 let slope = deriv(balance)
 let below = balance lt 0
 let index = floor(mean(below) * length(below))
-let threshold = 0.90 + 0.0001 * index
+let threshold = $fine_start + 0.0001 * index
 let gain = slope[index]
 set threshold = "$&threshold"
 set gain = "$&gain"
