@@ -6,7 +6,10 @@ operation at typical, limits and mode changes, and the budgets. Each pass worked
 plan and kept only faults it could show (DR rows). A second reading of the plan and the specification added
 three cases (R2-1 to R2-3); nothing was simulated for that reading. Once the first cut converted at every
 corner, its netlists, benches and waveforms were read at tt, ss_cold and ff_hot (RV rows), and the revised
-plan (pedestal, 9-bit count, calibration conversion, headroom term) was read once more (R3 rows). Each finding
+plan (pedestal, 9-bit count, calibration conversion, headroom term) was read once more (R3 rows). Once the
+column was signed off, its netlists, benches, configurations and documents were read again, the column, ota_loop
+and start-up benches were run again, the column was simulated from a supply ramp, and changes were planted in a
+copy of the measurement code (RV2 rows). Each finding
 is listed with its failing case, its severity, the fix and the run that covers it. A row marked open names
 what will cover it.
 
@@ -47,14 +50,14 @@ what will cover it.
        The model clips at 0 and 255.
      - column prints count_0k, code_0k and code_4k at every corner, and the row span_unclipped fails a clamped
        end. tests/test_model.py feeds the INL routine a transfer clipped by 2 LSB and reads 2.0 LSB.
-     - done; inl 0.057, 0.050 and 0.036 LSB at tt, ss_cold and ff_hot (run column7)
+     - done; inl 0.050, 0.047 and 0.058 LSB at tt, ss_cold and ff_hot (run column8)
    * - DR-4
      - The kit's nfet bins end at L = 20.2 um. A single 125 nA unit mismatches by 1.2 % at 27 C and 1.5 % at
        -40 C, so the ratio misses the 0.8 % row.
      - Blocks gain_mismatch.
      - Each unit is a series stack of three W = 1 um, L = 20 um devices, one cell of a 3x3 array.
      - mirror with 30 samples at tt, ss_cold and ff_hot, on the extracted mirror (core.toml).
-     - done, 0.43 % at ss_cold extracted (run core3)
+     - done, 0.43 % at ss_cold extracted (run core4)
    * - DR-5
      - The model bench compared absolute 2 K codes, which spends up to 1.9 LSB of the 2 LSB allowance on
        charge injection, the threshold, the late count and quantization.
@@ -62,7 +65,7 @@ what will cover it.
      - The model's 2 K step is compared with the transistors' step from conversions at 0.5 and 2 K.
      - The model bench at tt, ss_cold and ff_hot, with the transistor conversions in the same run.
        tests/test_model.py: 5 LSB added to both codes changes nothing, swapped codes fail.
-     - done; 0 LSB at each corner (run column7)
+     - done; 0 LSB at each corner (run column8)
    * - DR-6
      - The logic in d_cosim draws no supply current, so power_uw reads about 106 uW while the column with
        logic draws about 136 uW.
@@ -70,7 +73,7 @@ what will cover it.
      - A stretch row prints the flow's logic power, and the locked goal holds the sum to 180 uW.
      - The flow bench prints power_uw from a gate-level simulation of back-to-back conversions, and the goal
        column_power_uw adds it to the column's analog power.
-     - done; 87.0 plus 28.3 uW, 115.3 uW at tt (run column7)
+     - done; 87.9 plus 28.3 uW, 116.2 uW at tt (run column8)
    * - DR-7
      - The noise table used the 2 K slope. At the 0 K slope the sum is 6.1 mK, and the OTA's low-frequency
        noise depended on an unstated lower limit.
@@ -129,7 +132,8 @@ what will cover it.
        already sinks it when integration starts. The OTA senses the junction in reset too, the reset gate opens
        at once and closes late, and the junction dummy is gone (doc/failures/integrator-*.md).
      - headroom at ss_cold, -40 C and 125 C, printing step_term_pct and other_terms_pct.
-     - fixed: 0.098 % and 0.222 % extracted (run core3), step 0.157 and 0.195 %, other 0.059 and 0.026 %
+     - fixed: 0.141 % and 0.287 % extracted with the wire estimates (run core4), step 0.171 and 0.210 %, other
+       0.030 and 0.077 %
    * - RV-2
      - With an offset sigma of 8.7 LSB and 5 to 7 LSB of room at each end, about half of the columns clip the
        0 K or 4 K code.
@@ -138,7 +142,7 @@ what will cover it.
        a pedestal of about 64 LSB. The count has 9 bits, a calibration conversion stores its raw count as S, and
        normal conversions output clamp(N - S + 4, 0, 255).
      - column prints count_0k, row pedestal (at least 44), row span_unclipped, goal span_margin_sigma.
-     - fixed: pedestal 69, 86 and 56 at tt, ss_cold and ff_hot, span_margin_sigma 5.81 (run column3)
+     - fixed: pedestal 69, 85 and 56 at tt, ss_cold and ff_hot, span_margin_sigma 5.67 (run column8)
    * - RV-3
      - The logic counts the clock on which the comparator trips, so a bottom clip reads code 1, while the
        clip count looked only for 0 and 255.
@@ -161,7 +165,7 @@ what will cover it.
      - The noise at the decision is weighted by the preamplifier's own pole, which the latch sees. The
        compensation grew to 13.5 pF once drawn.
      - noise, ota_stability, staircase at every corner.
-     - noise 6.30 mK (run column3), least margin 61.8 deg at a crossing and 64.5 deg at the corners (run core3)
+     - noise 6.29 mK (run column8), least margin 61.5 deg at a crossing and 64.7 deg at the corners (run core4)
    * - RV-6
      - The review table said the plan was reviewed by reviewers with no part in it, which reads as people.
      - Misstates what was done.
@@ -181,7 +185,8 @@ what will cover it.
      - Blocks headroom.
      - Step term at most 0.2 %, the rest at most 0.2 %, both printed by the headroom bench.
      - headroom at ss_cold, -40 C and 125 C.
-     - met at ss_cold (run core3); other_terms_pct is in doc/crossings.md for the crossings
+     - met at ss_cold (run core4), though the step term reads 0.210 % at 125 C against its 0.2 % budget;
+       other_terms_pct is in doc/crossings.md for the crossings
    * - R3-3
      - With 60 deg held, current alone cannot buy the step term.
      - Blocks headroom.
@@ -195,4 +200,97 @@ what will cover it.
        conversion if the flow's power exceeds it.
      - power at tt; the flow's power from simulated activity; the goal column_power_uw.
      - done; the output register, S and the phase register take gated clocks, logic 28.3 uW, column
-       115.3 uW at tt (run column7)
+       116.2 uW at tt (run column8)
+   * - RV2-1
+     - The four drawn cells are not joined and the comparator is not drawn, so sum, sense, in, ncas, pcas and the
+       three switch controls carried no wiring between cells, and design/column.spice said they carried extracted
+       wiring.
+     - Hides a load.
+     - Estimated wiring on every net between the cells and on the comparator's inner nets, sized from a stack
+       of the cells 155 um wide at 0.15 fF/um (17 to 68 fF between cells, 1 to 9 fF inside the comparator),
+       with the reasoning in design/column.spice and design/comparator.spice. The headroom, ota_loop and
+       startup benches carry the same loads on the nets they hold. The column tile replaces them later.
+     - column, model, overload and power-up at tt, ss_cold and ff_hot, and every other column bench, with the
+       loads (run column8).
+     - fixed; every row met (run column8)
+   * - RV2-2
+     - After a 1 us supply ramp at tt the threshold sat 519 mV above vcm and reached 0.5 LSB of its level only
+       after 10.6 us, so an early calibration stored S up to about 20 LSB high.
+     - Loses codes after power-up.
+     - The threshold copy is cascoded from ncas, so it conducts only with the mirror. Most of the overshoot came
+       from the bench's ideal reference source, which drove iref to tens of volts at zero supply; the
+       datasheet requires a reference that stays within the supply and states a 20 us wait from supply and
+       Iref valid to the first calibration (doc/failures/threshold-powerup-overshoot.md).
+     - powerup at tt, ss_cold and ff_hot, 1 us and 100 us ramps, row powerup_calibration (at most 0.5 LSB).
+     - fixed; 0 LSB at every corner and both ramps, threshold settled in 9.4 to 12.0 us after a
+       1 us ramp (run column8)
+   * - RV2-3
+     - bench/startup.sp loaded each bias line with one unit device, and the README called the start-up branch
+       one that turns itself off, while its pull-up conducts for good.
+     - Misreports a row.
+     - The start-up bench holds ota, integrator, mirror and bias, and the comparator's tail, input stage and
+       threshold copy as kit devices (the core configuration admits drawn cells only), with the column's wire
+       loads, and counts the mirror's current too. The standing current of the start-up branch is stated in
+       design/bias.spice and the README.
+     - startup at every corner of both configurations.
+     - fixed; 3.81 to 4.02 us at five corners (run core4); the pull-up keeps drawing 0.23 to 0.64 uA
+   * - RV2-4
+     - flow/constraint.sdc gave comp 10 ns after the rising edge, while the comparator decides while clk is low.
+     - Misreports a figure.
+     - comp is constrained from the falling edge: 2 ns against the 0.80 ns that the latch and set-reset stage
+       take at ss_cold under the column's ramp (run of the model bench's comparator deck, 2026-12-23).
+     - flow at slow and fast corners.
+     - fixed; setup slack 9.18 ns at the slow corner with comp counted from the falling edge (run column8)
+   * - RV2-5
+     - Six planted changes passed every test: the OTA offset's sign in the model bench's front end,
+       headroom_term adding the finite-gain loss, balance_level doubled, the mismatch switch left off, kT/C
+       doubled and settle_time reading the first current only. A short noise spectrum, a missing comparator
+       trip, a negative noise term, an unset SIGNOFF_TEMP and a NaN OTA gain each passed with a default.
+     - A check that cannot fail.
+     - Known-answer tests for each routine, worst picks tested in both orders, and every default turned into
+       an error: the noise sweep must reach 1 GHz, the comparator trip must be found, a part larger than its
+       total stops the noise bench, SIGNOFF_TEMP must be set, and the least OTA gain is read from the printed
+       curve by sigil_ramp/headroom.py, which fails on a missing level or a non-finite value.
+     - Each change was applied alone to a copy and pytest run there. Failing tests: front_end's sign,
+       test_front_end_reads_offset_loss_and_gain and test_front_end_offset_below_vcm; headroom_term,
+       test_headroom_term_is_the_loss_finite_gain_leaves; balance_level, test_balance_level_of_a_sweep (both
+       directions); mismatch_header, test_mismatch_header_turns_mismatch_on; ktc_mk,
+       test_reset_ktc_at_300_k; settle_time, test_slowest_current_sets_the_time_in_either_order and
+       test_one_current_never_started_in_either_order.
+     - fixed
+   * - RV2-6
+     - This table claimed the offset bench at every corner and a comparator held to 0.25 mV, gave 0.162 K with
+       no run and mixed run labels, three failure notes ended with no fix, the reset gate's margin was given
+       three ways, and scripts fell back to fixed install paths.
+     - Misstates what was done.
+     - DR-7 and DR-8 say what runs, figures name their run, the headroom notes end with the fix that was made,
+       the reset gate's 11.7 time constants are stated once (doc/crossings.md), the model bench takes its
+       reader from sigil_ramp/waveform.py, and the flow, the layout, the layout picture and .ci/run stop with
+       a message when PDK_ROOT, FLOW_HOME or PYTHON_EXE is unset.
+     - This document, doc/failures/, tests/test_flow.py.
+     - fixed
+   * - RV2-7
+     - The kit's res_high_po model makes thermal noise only, so the threshold resistor's and the preamplifier
+       loads' flicker noise is missing from the estimate.
+     - Eats a margin.
+     - The noise bench prints a note saying so, the datasheet says so, and the goal noise_with_flicker_room_mk
+       holds the estimate at most 7.2 mK.
+     - noise at tt.
+     - met; 6.29 mK (run column8)
+   * - RV2-8
+     - The column spends about 33.8 pF of MIM and its cells are 116 to 155 um wide, so 64 columns cannot sit at
+       an array's pitch.
+     - Blocks the array.
+     - The column drawn as one tile at most 50 um wide, with each capacitor sized again against its row.
+     - The tile's width and height rows, with the column tile.
+     - open; the column tile is later work
+   * - RV2-9
+     - In de-integration the OTA loop's phase comes within 14 to 18 deg of -180 deg near 0.1 MHz, where its gain
+       is still 52 to 55 dB, so a saturating conversion could ring or latch.
+     - Eats a margin.
+     - The overload bench converts 2 K, then 8 K until the count reaches 511, then 2 K again; the row
+       overload_recovery holds the two 2 K codes within 1 LSB. ota_loop prints the least distance from
+       -180 deg below crossover in each state.
+     - overload at tt, ss_cold and ff_hot; ota_loop at every corner.
+     - fixed; 0 LSB at tt, ss_cold and ff_hot (run column8), clearance in de-integration 14.1 to 18.3 deg
+       at five corners (run core4)

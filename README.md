@@ -27,65 +27,105 @@ offset and its corner's pedestal error as well.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column7, the one inside
-`.ci/run` on a clean clone), with ota, integrator, mirror and bias extracted from their layout (capacitance
-only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such runs "on
-the schematic" because one block of the bench is not drawn. The drawn core's rows come from `signoff run
-signoff/core.toml` of 2026-12-23 (run core3), every block of those benches drawn and extracted; the core run
-inside the same `.ci/run` gave the same figures. Both end SIGNOFF PASS, and signoff/pending is empty. That
-`.ci/run` took 44 minutes on 8 cores, most of it in the column and model benches and the threshold fault,
-which reruns the model bench at each corner.
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column8, the one inside
+`.ci/run` on a clean clone of c754e6a), with ota, integrator, mirror and bias extracted from their layout
+(capacitance only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such
+runs "on the schematic" because one block of the bench is not drawn. The drawn core's rows come from
+`signoff run signoff/core.toml` in the same `.ci/run` (run core4), every block of those benches drawn and
+extracted. Both end SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column7 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 183 | column, tt, column7 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 183, 182, 182 | column, tt, ss_cold, ff_hot, column7 | met |
-| power | at most 180 uW | 87.0 uW (analog only) | column, tt, column7 | met |
-| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core3 | met |
-| headroom | at most 0.5 % | 0.098 % at -40 C, 0.222 % at 125 C | headroom extracted, ss_cold, core3 | met |
-| headroom_crossing (project) | at most 0.5 % | 0.250 % | headroom extracted, ff 1.62 V 125 C low passives, core3 | met |
-| noise | at most 8 mK | 6.30 mK (estimate from .noise) | noise, tt, column7 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.176 K | offset, 30 samples, tt, column7 | met |
-| ota_stability | at least 60 deg | 61.8 to 71.7 deg | ota_loop extracted, three states, five corners, core3 | met, least in reset at ss 1.62 V -40 C low passives |
-| bias_startup | at most 10 us | 0.101 to 0.261 us | startup extracted, five corners, core3 | met |
-| pedestal (project) | at least 44 LSB | 69, 86, 56 | column, tt, ss_cold, ff_hot, column7 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column7 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom, tt, ss_cold, ff_hot, column7 | met |
-| span_margin_sigma (goal) | at least 4 | 5.81 | (least pedestal - 1) / offset sigma in LSB, column7 | met |
-| inl | at most 1 LSB | 0.057, 0.050, 0.036 LSB | model, tt, ss_cold, ff_hot, column7 | met |
-| model_agreement | at most 2 LSB | 0, 0, 0 LSB | model and transistors, tt, ss_cold, ff_hot, column7 | met |
-| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column7 | met |
-| logic_reset | no unknown output | 0 | logic, Icarus, column7 | met |
-| setup_slack | at least 0 ns | 9.98 ns (slow corner) | flow, slow and fast, 5 % derate, column7 | met |
-| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column7 | met |
-| route_violations | none | 0 | flow, column7 | met |
-| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column7 | printed |
-| column_power_uw (goal) | at most 180 uW | 115.3 uW | column and flow, tt, column7 | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column8 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column8 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 182, 182, 182 | column, tt, ss_cold, ff_hot, column8 | met |
+| power | at most 180 uW | 87.9 uW (analog only) | column, tt, column8 | met |
+| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core4 | met |
+| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core4 | met |
+| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core4 | met |
+| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column8 | met |
+| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column8 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column8 | met |
+| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core4 | met, least in reset at ss 1.62 V -40 C low passives |
+| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core4 | met |
+| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column8 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column8 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column8 | met |
+| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column8 | met |
+| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column8 | met |
+| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column8 | met |
+| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column8 | met |
+| model_agreement | at most 2 LSB | 0, 0, 0 LSB | model and transistors, tt, ss_cold, ff_hot, column8 | met |
+| model_pedestal (project) | at least 44 LSB | 66 | model, tt, column8 | met |
+| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column8 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column8 | met |
+| setup_slack | at least 0 ns | 9.18 ns (slow corner) | flow, slow and fast, 5 % derate, column8 | met |
+| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column8 | met |
+| route_violations | none | 0 | flow, column8 | met |
+| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column8 | printed |
+| column_power_uw (goal) | at most 180 uW | 116.2 uW | column and flow, tt, column8 | met |
 
 The same run gives these codes, with power over whole conversions. The calibration conversion is the raw
 count; the others are calibrated.
 
 | Corner | Calibration | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 69 | 31 | 118 | 214 | 4 | 248 | 87.0 uW |
-| ss_cold | 86 | 31 | 118 | 213 | 4 | 247 | 56.0 uW |
-| ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 144.2 uW |
+| tt | 69 | 31 | 118 | 213 | 4 | 248 | 87.9 uW |
+| ss_cold | 85 | 32 | 118 | 214 | 4 | 248 | 56.8 uW |
+| ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 145.3 uW |
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column7) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column8) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
-preamplifier's pole (2.85 mK), the comparator with its latch (1.27 mK, the latch alone 0.86 mK), the threshold
-source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK).
+preamplifier's pole (2.83 mK), the comparator with its latch (1.27 mK, the latch alone 0.87 mK), the threshold
+source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK). The kit's
+res_high_po makes thermal noise only in ngspice, so the flicker noise of the threshold resistor and the
+preamplifier's loads is missing from the estimate; the goal above keeps 0.8 mK of the limit for it.
 
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
-read 0.157 % and 0.059 % at -40 C and 0.195 % and 0.026 % at 125 C (run core3). At tt and ff_hot, where the
-row does not apply, the other terms read 0.225 % and 0.247 % (run column7), above that budget.
+read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core4), so the step term at 125 C
+stands 0.01 % over its budget while the row holds. The headroom bench no longer runs at tt and ff_hot, where
+the row does not apply.
+
+In de-integration the OTA loop's phase comes within 14.1 to 18.3 deg of -180 deg below its crossover (at tt near
+0.09 MHz, where a scratch rerun of ota_loop read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
+while integrating (ota_loop, phase_clearance_*_deg, five corners, core4). The overload bench shows that an over-range conversion
+that runs to the 511 count does not disturb the next: its 2 K code equals the one before it at every corner
+(122, 138 and 109 at tt, ss_cold and ff_hot with S = 65, run column8).
+
+After a supply ramp of 1 us the threshold settles within 0.5 LSB in 10.5, 12.0 and 9.4 us at tt, ss_cold and
+ff_hot (1.4 to 2.2 us after a 100 us ramp), so the datasheet's 20 us wait before the first calibration leaves
+8 us in hand (powerup, run column8). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
+at ss_cold and 0.64 uA at ff_hot once the bias runs (read from the startup bench's extracted bias block at
+20 us, scratch runs of 2026-12-23).
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
-run core3). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
-not drawn; design/column.spice keeps estimated loads only on the nets that reach the comparator.
+run core4). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
+not drawn. design/column.spice holds an estimate of every wire between the cells, and design/comparator.spice
+one of every net inside the comparator, sized from a stack of the cells 155 um wide at 0.15 fF/um; the
+headroom, ota_loop and startup benches carry the same loads on the nets they hold.
+
+### CI time
+
+`.ci/run` on a clean clone of c754e6a with an empty HOME took 27.8 minutes on 8 cores (1,669 s, the run
+that gave column8 and core4). The two configurations run side by side.
+
+| Part | Time |
+|---|---|
+| build (venv, d_cosim library, layout) and pytest | 27 s |
+| column.toml, spec group | 1,403 s |
+| column.toml, faults group | 239 s |
+| column.toml in all | 1,642 s |
+| core.toml in all, beside column.toml | 210 s |
+| `make column` alone, one core (2026-12-23, on an idle machine) | 687 s (11 min 27 s) |
+
+The column bench's saved nodes are the ones it measures, its time step is set by the clock's edges (about 120
+time points a clock) rather than by the maximum step, and its slots are within about 6 % of the slowest
+corner's conversions, so its deck was left as it was. Raising the maximum step to 20 ns or using 1 ns clock
+edges did not shorten a 10 us stretch of it by more than the spread between runs on a loaded machine (scratch
+copies of the deck, 2026-12-23). The model bench runs its block simulations four at a
+time, the threshold fault reruns the model at typical only, and the longest benches start first.
 
 ![drawn core](doc/core_layout.png)
 
@@ -158,9 +198,9 @@ The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector
 the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
 trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
 block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
-(run column7), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
-calibration of 0.145, 0.158 and 0.136 K, and a residual offset after calibration of 0.31, 0.33 and 0.29 LSB
-sigma. The model's pedestal is 67, 84 and 53 LSB against 69, 86 and 56 from the column bench, which also
+(run column8), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+calibration of 0.144, 0.157 and 0.136 K, and a residual offset after calibration of 0.32, 0.32 and 0.31 LSB
+sigma. The model's pedestal is 66, 84 and 53 LSB against 69, 85 and 56 from the column bench, which also
 holds the charge that the switches inject.
 `make model-records` runs the longer records (linearity at 0.1 mK steps, 100,000 columns), which are
 recorded with their dates in doc/model_records.md.
@@ -184,7 +224,7 @@ applies to a copy of the project, and each must turn a passing row into a failin
 |---|---|---|
 | startup_never_fires | the start-up kick's gate on vss, in the bias netlist and its layout | bias_startup (column) |
 | mirror_output_via | the via from the mirror's output unit to its output cascode left out of the layout | lvs (core) |
-| threshold_turnaround | the threshold copy drains straight into the threshold node, missing its PMOS turnaround | inl (model) |
+| threshold_turnaround | the threshold copy's cascodes drain straight into the threshold node, missing its PMOS turnaround | model_pedestal (model, tt) |
 | clamp_high_off_by_one | the high clamp compares with >= instead of > | logic_bench |
 
 `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the

@@ -59,7 +59,8 @@ detector's bias and so its current slope, by 0.29 % per mV, which the gain sprea
 | inl_lsb | INL of the calibrated code over 0 to 4 K at 1 mK steps against 256 dI / 1 uA + 4, end-point line through the first and last transitions |
 | agreement_lsb | model's 2 K code less its 0.5 K code, against the transistors' (both after reset, S = 65) |
 | gain_error_pct | gain of that end-point line against the ideal transfer |
-| count_0k | model raw count at 0 K (the pedestal) |
+| count_0k | model raw count at 0 K (the pedestal), held to at least 44 at tt by the project row model_pedestal |
+| ota_gain_db_min | least OTA gain over output levels above 0.44 V, from the headroom run; the project row ota_gain holds it at every corner |
 | fpn_gain_sigma_pct, fpn_offset_sigma_lsb, fpn_offset_sigma_k, fpn_residual_sigma_lsb, fpn_residual_max_lsb, fpn_clipped_columns | fixed pattern over 1,000 model columns |
 
 The INL routine counts a sample held at a clamp, or at either end of the staircase, by its distance from the
