@@ -109,7 +109,9 @@ headroom, ota_loop and startup benches carry the same loads on the nets they hol
 ### CI time
 
 `.ci/run` on a clean clone of c754e6a with an empty HOME took 27.8 minutes on 8 cores (1,669 s, the run
-that gave column8 and core4). The two configurations run side by side.
+that gave column8 and core4). The two configurations run side by side. A second `.ci/run` on a clean clone
+of 14390f8, which changed only documents and plots, took 28.6 minutes (1,717 s: column spec 1,465 s, faults
+224 s, core 212 s) with identical values.
 
 | Part | Time |
 |---|---|
