@@ -1,36 +1,15 @@
 import os
 
-import numpy as np
 import pytest
-from conftest import CASES, write_record
+from conftest import CASES, conversion_record, write_record
 
 from sigil_ramp import overload, readout, waveform
 
-PERIOD = 50e-9
 
 
 def record(codes, overflow_at=(1,)):
     """One start pulse every 600 clocks, valid rising 560 clocks later with the code on the bus."""
-    length = 600 * len(codes) + 20
-    time = np.arange(length * 4) * PERIOD / 4
-    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
-    start = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    overflow = np.zeros_like(time)
-    bus = np.zeros((8, len(time)))
-    for index, code in enumerate(codes):
-        begin = (600 * index + 2) * PERIOD
-        end = begin + 560 * PERIOD
-        start[(time >= begin) & (time < begin + PERIOD)] = 1.8
-        valid[(time >= end) & (time < end + 3 * PERIOD)] = 1.8
-        later = time >= end
-        for bit in range(8):
-            bus[bit][later] = 1.8 * ((code >> bit) & 1)
-        overflow[later] = 1.8 if index in overflow_at else 0.0
-    columns.update({"v(start)": start, "v(valid)": valid, "v(overflow)": overflow})
-    for bit in range(8):
-        columns[f"v(code{bit})"] = bus[bit]
-    return columns
+    return conversion_record(codes, 600, 2, 560, 20, samples=4, overflow_at=overflow_at)
 
 
 def figure(columns):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_record
+from conftest import conversion_record, write_record
 from sigil_ramp import powerup, readout, waveform
 
 PERIOD = 50e-9
@@ -11,28 +11,12 @@ VALID = 1e-6
 def record(counts, threshold_step=None, settling=1e-6, overflow_at=()):
     """A calibration every 400 clocks from 10 us, valid rising 150 clocks after its start with the count on
     the bus; the threshold sits 75 mV above vcm, after a step at the supply valid that decays exponentially."""
-    length = 400 * len(counts) + 400
-    time = np.arange(length * 10) * PERIOD / 10
-    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
-    start = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    overflow = np.zeros_like(time)
-    bus = np.zeros((8, len(time)))
-    for index, count in enumerate(counts):
-        begin = (200 + 400 * index) * PERIOD
-        end = begin + 150 * PERIOD
-        start[(time >= begin) & (time < begin + PERIOD)] = 1.8
-        valid[(time >= end) & (time < end + 3 * PERIOD)] = 1.8
-        later = time >= end
-        for bit in range(8):
-            bus[bit][later] = 1.8 * ((count >> bit) & 1)
-        overflow[later] = 1.8 if index in overflow_at else 0.0
+    columns = conversion_record(counts, 400, 200, 150, 400, overflow_at=overflow_at)
+    time = columns["time"]
     threshold = np.full_like(time, 0.075)
     if threshold_step is not None:
         threshold += threshold_step * np.exp(-np.maximum(time - VALID, 0) / settling)
-    columns.update({"v(start)": start, "v(valid)": valid, "v(overflow)": overflow, "threshold": threshold})
-    for bit in range(8):
-        columns[f"v(code{bit})"] = bus[bit]
+    columns["threshold"] = threshold
     return columns
 
 

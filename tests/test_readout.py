@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import conversion_record
 from sigil_ramp import readout, waveform
 
 PERIOD = 50e-9
@@ -8,27 +9,8 @@ PERIOD = 50e-9
 
 def record(codes, overflow_at=(), current=-61e-6, valid_for=None):
     """One start pulse every 300 clocks, valid rising 296 clocks later with the code on the bus."""
-    length = 300 * len(codes) + 20
-    time = np.arange(length * 10) * PERIOD / 10
-    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8), "i(vsupply)": np.full_like(time, current)}
-    start = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    overflow = np.zeros_like(time)
-    bus = np.zeros((8, len(time)))
-    for index, code in enumerate(codes):
-        begin = (300 * index + 2) * PERIOD
-        end = begin + 296 * PERIOD
-        start[(time >= begin) & (time < begin + PERIOD)] = 1.8
-        valid[(time >= begin + PERIOD) & (time < end)] = 0.0
-        if valid_for is None or index < valid_for:
-            valid[(time >= end) & (time < end + 3 * PERIOD)] = 1.8
-        later = time >= end
-        for bit in range(8):
-            bus[bit][later] = 1.8 * ((code >> bit) & 1)
-        overflow[later] = 1.8 if index in overflow_at else 0.0
-    columns.update({"v(start)": start, "v(valid)": valid, "v(overflow)": overflow})
-    for bit in range(8):
-        columns[f"v(code{bit})"] = bus[bit]
+    columns = conversion_record(codes, 300, 2, 296, 20, overflow_at=overflow_at, valid_for=valid_for)
+    columns["i(vsupply)"] = np.full_like(columns["time"], current)
     return columns
 
 
