@@ -281,7 +281,7 @@ def balance_level(table):
 
 def conversion_codes(path):
     """Codes of the 0.5 K and 2 K conversions of a transistor record."""
-    table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + readout.BITS)
+    table = waveform.read(path, readout.RECORD_COLUMNS)
     results = readout.codes(table)
     if len(results) != 2:
         raise waveform.WaveformError(f"{len(results)} conversions, expected 2")

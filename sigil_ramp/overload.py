@@ -25,7 +25,7 @@ def main():
     parser.add_argument("--file", default="overload.dat")
     arguments = parser.parse_args()
     path = os.path.join(waveform.run_folder(), arguments.file)
-    table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + readout.BITS)
+    table = waveform.read(path, readout.RECORD_COLUMNS)
     results = readout.codes(table)
     for name, result in zip(CONVERSIONS, results):
         print(f"conversion_{name} = {result.code}")

@@ -12,7 +12,7 @@ RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)
 # Each case is its own ngspice run in its own folder, side by side. In one deck both columns would share
 # one time step, so each would pay for the other's clocked stretches as well.
 RAMPS = {"1us": "1u", "100us": "100u"}
-COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", "threshold"] + readout.BITS
+COLUMNS = readout.RECORD_COLUMNS + ["threshold"]
 # half an LSB at the integrator output
 THRESHOLD_BAND_VOLTS = 0.625e-3
 # the clock restarts 10 clocks ahead of each calibration (bench/powerup.sp), so the threshold is read

@@ -8,6 +8,8 @@ from . import waveform
 
 CONVERSIONS = ("calibration", "0p5k", "2k", "3k5", "0k", "4k")
 BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+# logic outputs that codes() reads from a record
+RECORD_COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + BITS
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
 
@@ -73,7 +75,7 @@ def main():
     parser.add_argument("--current", default="i(vdd_source)", help="column of the analog supply current")
     arguments = parser.parse_args()
     path = os.path.join(waveform.run_folder(), arguments.file)
-    table = waveform.read(path, ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)", arguments.current] + BITS)
+    table = waveform.read(path, RECORD_COLUMNS + [arguments.current])
     results = codes(table)
     for name, result in zip(CONVERSIONS, results):
         print(f"conversion_{name} = {result.code}")
