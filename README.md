@@ -98,7 +98,7 @@ After a supply ramp of 1 us the threshold settles within 0.5 LSB in 10.5, 12.0 a
 ff_hot (1.4 to 2.2 us after a 100 us ramp), so the datasheet's 20 us wait before the first calibration leaves
 8 us in hand (powerup, run column8). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
 at ss_cold and 0.64 uA at ff_hot once the bias runs (read from the startup bench's extracted bias block at
-20 us, scratch runs of 2026-12-23).
+20 us, scratch runs of 2026-12-23 in build/sim-startup-core-*, not kept).
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
 run core4). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
@@ -120,7 +120,7 @@ of 14390f8, which changed only documents and plots, took 28.6 minutes (1,717 s: 
 | column.toml, faults group | 239 s |
 | column.toml in all | 1,642 s |
 | core.toml in all, beside column.toml | 210 s |
-| `make column` alone, one core (2026-12-23, on an idle machine) | 687 s (11 min 27 s) |
+| `make column` alone, one core (run build/column of 2026-12-23, on an otherwise idle machine) | 687 s (11 min 27 s) |
 
 The column bench's saved nodes are the ones it measures, its time step is set by the clock's edges (about 120
 time points a clock) rather than by the maximum step, and its slots are within about 6 % of the slowest
@@ -144,7 +144,7 @@ design/column.spice wires them and is included by the testbenches.
 | integrator | 5 pF cap_mim_m3_1 in four units, 9.8 pF sense load, reset gate, steering gate, dump gates to vcm and to out, sense gates (lvt, PMOS n-well on vcm), local logic | vdd vss out sum in vcm sense reset integrate |
 | mirror | 8 input units and 1 output unit, each a stack of three W = 1 um, L = 20 um devices, lvt cascodes, output steered to sum or vcm | vdd vss iref sum vcm deintegrate ncas |
 | comparator | NMOS preamplifier with res_high_po loads, threshold from a copy of Iref (cascoded from ncas, so it conducts only with the mirror) in a res_high_po decoupled by 5 pF, StrongARM latch, set-reset latch | vdd vss inp vcm clk out nbias pbias iref ncas |
-| bias | beta multiplier with res_high_po; a start-up kick that turns off once running, fed by a weak pull-up that keeps drawing 0.23 to 0.64 uA | vdd vss nbias ncas pbias pcas |
+| bias | beta multiplier with res_high_po; a start-up kick that turns off once running, fed by a weak pull-up that keeps drawing current (figures under Results) | vdd vss nbias ncas pbias pcas |
 
 In reset the bolometer current flows into the OTA's output through a dump gate, so the output stage already
 sinks it when integration starts and the compensation capacitor takes no charge at that edge. The OTA senses
