@@ -7,6 +7,7 @@ module control (
     output logic       reset,
     output logic       integrate,
     output logic       deintegrate,
+    output logic       strobe,
     output logic [7:0] code,
     output logic       valid,
     output logic       overflow
@@ -126,6 +127,16 @@ module control (
       deintegrate <= phase_next == Deintegrate;
     end
   end
+
+  // comparator strobe
+  // The latch is clocked only while de-integrating. The clock gate holds its output low, which
+  // leaves the latch evaluating with the last trip's 1 on comp, so the gate is enabled from the
+  // next phase and the first precharge rises on the edge into de-integration.
+  sky130_fd_sc_hd__dlclkp_1 strobe_gate (
+      .CLK (clk),
+      .GATE(phase_next == Deintegrate),
+      .GCLK(strobe)
+  );
 
   // output register clock
   // The output register loads only on the clock that ends de-integration
