@@ -24,16 +24,24 @@ column: all
 pytest: venv
 	python3 -m pytest -q tests
 
-# the configurations run side by side, each with its own log, which is printed once all have ended
+# With four cores or more the configurations run side by side, the drawn core on two of them; with fewer
+# they run one after the other on every core. Each has its own log, printed once all have ended.
 signoff: all
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( started=$$(date +%s); \
-	      signoff run $$config -j $(JOBS) > build/logs/signoff-$$name.log 2>&1; \
-	      echo $$? > build/logs/signoff-$$name.status; \
-	      echo $$(( $$(date +%s) - started )) > build/logs/signoff-$$name.seconds ) & \
-	done; wait
+	@run() { \
+	    name=$$(basename $$1 .toml); started=$$(date +%s); \
+	    signoff run $$1 -j $$2 > build/logs/signoff-$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff-$$name.status; \
+	    echo $$(( $$(date +%s) - started )) > build/logs/signoff-$$name.seconds; \
+	}; \
+	if [ $(JOBS) -ge 4 ]; then \
+	    for config in $(CONFIGS); do \
+	        case $$config in signoff/core.toml) jobs=2 ;; *) jobs=$$(( $(JOBS) - 2 )) ;; esac; \
+	        run $$config $$jobs & \
+	    done; wait; \
+	else \
+	    for config in $(CONFIGS); do run $$config $(JOBS); done; \
+	fi
 	@failed=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \

@@ -1,18 +1,20 @@
-whole column, a calibration conversion at 0 K, conversions at 0.5, 2 and 3.5 K then 0 and 4 K, logic in d_cosim
+whole column, a calibration conversion at 0 K, one near the first decision, conversions at 0.5, 2 and 3.5 K then 0 and 4 K, logic in d_cosim
 
 .include $ROOT/design/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.option klu
+
 .param tclk=50n
 * slot starts, each slot long enough for the longest conversion expected in it
-.param t0=1u t1=8u t2=16.5u t3=29.5u t4=47u t5=54u tstop=73.5u
+.param t0=1u tfirst=8u t1=11u t2=19.5u t3=32.5u t4=50u t5=57u tstop=76.5u
 
 * supplies
 * vdd_logic feeds the clock and control buffers, so they stay out of the column's power
 vdd_source vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
-xcolumn vdd 0 in vcm iref clk reset integrate deintegrate comp column
+xcolumn vdd 0 in vcm iref strobe reset integrate deintegrate comp column
 
 * bolometer pair
 vdetector detector_source 0 1.25
@@ -25,6 +27,13 @@ cline in 0 2p
 * temperature rise of the detector in kelvin, stepped while the input is steered to vcm
 vtemperature temperature 0 pwl(0 0 {t1-200n} 0 {t1-190n} 0.5 {t2-200n} 0.5 {t2-190n} 2 {t3-200n} 2 {t3-190n} 3.5
 + {t4-200n} 3.5 {t4-190n} 0 {t5-200n} 0 {t5-190n} 4)
+
+* near the first decision
+* While the calibration's raw count P is on the code outputs, a current of (P - 2.5) / 256 uA is drawn from the
+* junction, so the next conversion integrates to just short of the threshold and ends at a count of 2 or 3.
+vfirst first_window 0 pwl(0 0 {tfirst-200n} 0 {tfirst-190n} 1 {t1-200n} 1 {t1-190n} 0)
+bfirst in 0 i = v(first_window) * 1u / 256 * ((128 * v(code7) + 64 * v(code6) + 32 * v(code5) + 16 * v(code4)
++ + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd} - 2.5)
 
 * virtual ground
 vvcm vcm_source 0 0.9
@@ -47,6 +56,7 @@ vrst_n rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 200n 0 201n {vdd})
 vcal cal 0 pwl(0 0 {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0)
 vstart start 0 pwl(0 0
 + {t0+10n} 0 {t0+11n} {vdd} {t0+70n} {vdd} {t0+71n} 0
++ {tfirst+10n} 0 {tfirst+11n} {vdd} {tfirst+70n} {vdd} {tfirst+71n} 0
 + {t1+10n} 0 {t1+11n} {vdd} {t1+70n} {vdd} {t1+71n} 0
 + {t2+10n} 0 {t2+11n} {vdd} {t2+70n} {vdd} {t2+71n} 0
 + {t3+10n} 0 {t3+11n} {vdd} {t3+70n} {vdd} {t3+71n} 0
@@ -59,33 +69,35 @@ vstart start 0 pwl(0 0
 .model control d_cosim simulation="$ROOT/build/control_cosim.so"
 ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
 acontrol [cal_d comp_d start_d rst_n_d clk_d]
-+ [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
-aoutputs [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [reset_logic integrate_logic deintegrate_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
++ [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
+aoutputs [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [reset_logic integrate_logic deintegrate_logic strobe_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
 
 * output buffers of the logic block
 xreset reset_logic 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xintegrate integrate_logic 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
 xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_hd__buf_2
+xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source)
+.save v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source) v(integrate) v(deintegrate) v(xcolumn.out)
 
 .control
 set num_threads=1
-tran 5n 73.5u
+tran 5n 76.5u
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source)
+wrdata column.dat v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd_source) v(integrate) v(deintegrate) v(xcolumn.out)
 
 * codes held just before the next start, for the reader only
-* Control lines take no parameters, so these times repeat t1 to t5 and tstop.
+* Control lines take no parameters, so these times repeat tfirst, t1 to t5 and tstop.
 let half = v(vdd)[0] / 2
 let word = 128*(v(code7) gt half) + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
 meas tran code_at_calibration find word at=8u
-meas tran code_at_0p5k find word at=16.5u
-meas tran code_at_2k find word at=29.5u
-meas tran code_at_3k5 find word at=47u
-meas tran code_at_0k find word at=54u
-meas tran code_at_4k find word at=73.49u
+meas tran code_at_first find word at=11u
+meas tran code_at_0p5k find word at=19.5u
+meas tran code_at_2k find word at=32.5u
+meas tran code_at_3k5 find word at=50u
+meas tran code_at_0k find word at=57u
+meas tran code_at_4k find word at=76.49u
 .endc
 .end

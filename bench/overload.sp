@@ -3,6 +3,8 @@ whole column, a 2 K conversion, an over-range 8 K conversion, then 2 K again, lo
 .include $ROOT/design/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.option klu
+
 .param tclk=50n
 * slot starts
 * A 2 K slot holds 8 + 32 + 206 + 1 clocks after the start is sampled, for a count of about 200 at
@@ -14,7 +16,7 @@ whole column, a 2 K conversion, an over-range 8 K conversion, then 2 K again, lo
 vdd_source vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
-xcolumn vdd 0 in vcm iref clk reset integrate deintegrate comp column
+xcolumn vdd 0 in vcm iref strobe reset integrate deintegrate comp column
 
 * bolometer pair
 vdetector detector_source 0 1.25
@@ -56,14 +58,15 @@ vstart start 0 pwl(0 0
 .model control d_cosim simulation="$ROOT/build/control_cosim.so"
 ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
 acontrol [cal_d comp_d start_d rst_n_d clk_d]
-+ [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
-aoutputs [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [reset_logic integrate_logic deintegrate_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
++ [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
+aoutputs [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [reset_logic integrate_logic deintegrate_logic strobe_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
 
 * output buffers of the logic block
 xreset reset_logic 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xintegrate integrate_logic 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
 xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_hd__buf_2
+xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
 .save v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcolumn.out)
 

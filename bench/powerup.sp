@@ -5,21 +5,23 @@ power-up of the whole column from a supply ramp, a calibration conversion after 
 
 * ramp is set for each case by the bench's command
 .param ramp=1u
-.param tclk=50n wait=20u late=60u
+.option klu
+
+.param tclk=50n wait=20u late=40u
 .param tfirst={ramp+wait} tlate={ramp+late}
 
 * clock bursts
 * The clock runs only from lead clocks before each calibration to the end of its longest expected
-* conversion (clear, integration and 137 counts), because a clocked microsecond costs more than ten
-* idle ones. Both calibrations see the same lead-in.
-.param lead=10 burst={lead+180}
+* conversion (clear, integration and 117 counts, 30 above the slowest corner's pedestal), because a clocked
+* microsecond costs more than ten idle ones. Both calibrations see the same lead-in.
+.param lead=10 burst={lead+160}
 .csparam tstop={tlate+burst*tclk}
 
 * supplies ramped from zero
 vdd_source vdd 0 pwl(0 0 {ramp} {vdd})
 vdd_logic vdd_logic 0 pwl(0 0 {ramp} {vdd})
 
-xcolumn vdd 0 in vcm iref clk reset integrate deintegrate comp column
+xcolumn vdd 0 in vcm iref strobe reset integrate deintegrate comp column
 
 * bolometer pair at 0 K, shutter closed, biased from sources that follow the supply
 vdetector detector_source 0 pwl(0 0 {ramp} 1.25)
@@ -64,14 +66,15 @@ vstart start 0 pwl(0 0
 .model control d_cosim simulation="$ROOT/build/control_cosim.so"
 ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
 acontrol [cal_d comp_d start_d rst_n_d clk_d]
-+ [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
-aoutputs [reset_d integrate_d deintegrate_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [reset_logic integrate_logic deintegrate_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
++ [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
+aoutputs [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [reset_logic integrate_logic deintegrate_logic strobe_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
 
 * output buffers of the logic block
 xreset reset_logic 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xintegrate integrate_logic 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
 xdeintegrate deintegrate_logic 0 0 vdd_logic vdd_logic deintegrate sky130_fd_sc_hd__buf_2
+xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
 .save v(vdd) v(start) v(valid) v(overflow) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vcm) v(xcolumn.xcomparator.threshold)

@@ -1,9 +1,9 @@
-.subckt column vdd vss in vcm iref clk reset integrate deintegrate comp
+.subckt column vdd vss in vcm iref strobe reset integrate deintegrate comp
 
 xota vdd vss vcm sense out nbias ncas pbias pcas ota
 xintegrator vdd vss out sum in vcm sense reset integrate integrator
 xmirror vdd vss iref sum vcm deintegrate ncas mirror
-xcomparator vdd vss out vcm clk comp nbias pbias iref ncas comparator
+xcomparator vdd vss out vcm strobe comp nbias pbias iref ncas comparator
 xbias vdd vss nbias ncas pbias pcas bias
 
 * estimated wiring between the cells
@@ -25,7 +25,7 @@ cwpcas pcas vss 40f ; bias to ota, 270 um
 cwreset reset vss 60f ; bottom edge to integrator, 395 um
 cwintegrate integrate vss 60f ; bottom edge to integrator, 395 um
 cwdeintegrate deintegrate vss 32f ; bottom edge to mirror, 215 um
-cwclk clk vss 22f ; bottom edge to comparator, 145 um
+cwstrobe strobe vss 22f ; bottom edge to comparator, 145 um
 cwcomp comp vss 22f ; comparator to bottom edge, 145 um
 
 .ends

@@ -6,12 +6,15 @@ import numpy as np
 
 from . import waveform
 
-CONVERSIONS = ("calibration", "0p5k", "2k", "3k5", "0k", "4k")
+CONVERSIONS = ("calibration", "first", "0p5k", "2k", "3k5", "0k", "4k")
 BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 # logic outputs that codes() reads from a record
 RECORD_COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + BITS
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
+CLOCK_SECONDS = 50e-9
+# integration clocks left out of the kickback fit at each end, where the switches move
+EDGE_CLOCKS = 2
 
 Conversion = collections.namedtuple("Conversion", "code overflow start end")
 
@@ -49,6 +52,48 @@ def power_uw(table, first_start, last_end, current):
     return 1e6 * energy / (time[window][-1] - time[window][0])
 
 
+def deintegration_counts(table, results):
+    """Raw count of each conversion, as the number of clocks that deintegrate is high."""
+    time = table["time"]
+    half = table["v(vdd)"].max() / 2
+    rises = waveform.crossings(time, table["v(deintegrate)"], half, +1)
+    falls = waveform.crossings(time, table["v(deintegrate)"], half, -1)
+    counts = []
+    for index, conversion in enumerate(results):
+        rise = rises[(rises > conversion.start) & (rises < conversion.end)]
+        fall = falls[(falls > conversion.start) & (falls < conversion.end)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+            raise waveform.WaveformError(f"conversion {index + 1} has no single de-integration pulse")
+        counts.append(int(round((fall[0] - rise[0]) / CLOCK_SECONDS)))
+    return counts
+
+
+def kickback_uv(table, results):
+    """Largest step of the integrator output off a smooth ramp while integrating, over every conversion.
+
+    Each integration window, less two clocks at each end, is fitted with a parabola; what the fit leaves is
+    disturbance from the clocked circuits.
+    """
+    time = table["time"]
+    half = table["v(vdd)"].max() / 2
+    rises = waveform.crossings(time, table["v(integrate)"], half, +1)
+    falls = waveform.crossings(time, table["v(integrate)"], half, -1)
+    worst = 0.0
+    for index, conversion in enumerate(results):
+        rise = rises[(rises > conversion.start) & (rises < conversion.end)]
+        fall = falls[(falls > conversion.start) & (falls < conversion.end)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+            raise waveform.WaveformError(f"conversion {index + 1} has no single integration pulse")
+        window = (time > rise[0] + EDGE_CLOCKS * CLOCK_SECONDS) & (time < fall[0] - EDGE_CLOCKS * CLOCK_SECONDS)
+        if window.sum() < 10:
+            raise waveform.WaveformError(f"conversion {index + 1}: {window.sum()} samples while integrating")
+        seconds = time[window] - time[window][0]
+        level = table["v(xcolumn.out)"][window]
+        residue = level - np.polyval(np.polyfit(seconds, level, 2), seconds)
+        worst = max(worst, float(np.abs(residue).max()))
+    return 1e6 * worst
+
+
 def staircase(results):
     if len(results) != len(CONVERSIONS):
         raise waveform.WaveformError(f"{len(results)} conversions, expected {len(CONVERSIONS)}")
@@ -75,13 +120,15 @@ def main():
     parser.add_argument("--current", default="i(vdd_source)", help="column of the analog supply current")
     arguments = parser.parse_args()
     path = os.path.join(waveform.run_folder(), arguments.file)
-    table = waveform.read(path, RECORD_COLUMNS + [arguments.current])
+    table = waveform.read(path, RECORD_COLUMNS + [arguments.current, "v(integrate)", "v(deintegrate)", "v(xcolumn.out)"])
     results = codes(table)
     for name, result in zip(CONVERSIONS, results):
         print(f"conversion_{name} = {result.code}")
         print(f"overflow_{name} = {int(result.overflow)}")
     for name, value in staircase(results).items():
         waveform.emit(name, value)
+    waveform.emit("first_count", deintegration_counts(table, results)[CONVERSIONS.index("first")])
+    waveform.emit("kickback_uv", kickback_uv(table, results))
     waveform.emit("power_uw", power_uw(table, results[0].start, results[-1].end, arguments.current))
 
 
