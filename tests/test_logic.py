@@ -127,3 +127,8 @@ def test_reset_test_finds_unreset_register(tmp_path):
 def test_bench_finds_clamp_off_by_one(tmp_path):
     root, run = patched_copy(tmp_path, "clamp_high_off_by_one.patch")
     assert logic.run_bench(root, run) > 0
+
+
+def test_bench_finds_late_strobe_enable(tmp_path):
+    root, run = patched_copy(tmp_path, "strobe_enable_late.patch")
+    assert logic.run_bench(root, run) > 0

@@ -13,11 +13,13 @@ module control_bench;
   logic       start = 1'b0;
   logic       comp = 1'b0;
   logic       cal = 1'b0;
-  logic       reset, integrate, deintegrate, valid, overflow;
+  logic       reset, integrate, deintegrate, strobe, valid, overflow;
   logic [7:0] code;
 
   int trip_count = FullCount;
   int decisions = 0;
+  int strobe_pulses = 0;
+  logic deintegrating = 1'b0;
   int vectors = 0;
   int checks = 0;
   int failures = 0;
@@ -29,16 +31,14 @@ module control_bench;
   always #25 clk = ~clk;
 
   // behavioural comparator
-  // it decides in the low half of each de-integration clock, so decision k is sampled on rising
-  // edge k after deintegrate rose; a count of 511 is a conversion that never trips
-  always @(negedge clk) begin
-    if (deintegrate) begin
-      decisions <= decisions + 1;
-      comp <= trip_count < FullCount && decisions + 1 >= trip_count;
-    end else begin
-      decisions <= 0;
-      comp <= 1'b0;
-    end
+  // The latch decides on each falling edge of strobe and its set-reset stage holds comp until the
+  // next one, so a trip stays on comp through done, reset and integration. Decision k since
+  // deintegrate rose is sampled on rising edge k; a count of 511 is a conversion that never trips.
+  always @(posedge deintegrate) decisions = 0;
+
+  always @(negedge strobe) begin
+    decisions++;
+    comp <= trip_count < FullCount && decisions >= trip_count;
   end
 
   task automatic check(string name, int actual, int expected);
@@ -54,6 +54,21 @@ module control_bench;
     check("valid", int'(valid), valid_expected);
     check("overflow", int'(overflow), overflow_expected);
   endtask
+
+  // strobe pulses
+  // strobe must rise once in the high half of every de-integration clock and in no other clock.
+  // deintegrate is read just after the rising edge, since a reset in the low half clears it.
+  always @(posedge strobe) strobe_pulses++;
+
+  always @(posedge clk) begin
+    #1;
+    deintegrating = deintegrate;
+  end
+
+  always @(negedge clk) begin
+    check("strobe pulses", strobe_pulses, int'(deintegrating));
+    strobe_pulses = 0;
+  end
 
   // asynchronous reset in the low half of a clock
   task automatic apply_reset(int code_expected, int valid_expected, int overflow_expected);

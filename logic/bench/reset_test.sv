@@ -5,14 +5,14 @@ module reset_test;
 
   localparam int ResetClocks = 4;
   localparam int IdleClocks = 5;
-  localparam int Bits = 13;
+  localparam int Bits = 14;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       start = 1'b0;
   logic       comp = 1'b0;
   logic       cal = 1'b0;
-  logic       reset, integrate, deintegrate, valid, overflow;
+  logic       reset, integrate, deintegrate, strobe, valid, overflow;
   logic [7:0] code;
 
   logic [Bits-1:0] unknown = '0;
@@ -24,9 +24,10 @@ module reset_test;
     case (index)
       8: return "overflow";
       9: return "valid";
-      10: return "deintegrate";
-      11: return "integrate";
-      12: return "reset";
+      10: return "strobe";
+      11: return "deintegrate";
+      12: return "integrate";
+      13: return "reset";
       default: return $sformatf("code[%0d]", index);
     endcase
   endfunction
@@ -35,7 +36,7 @@ module reset_test;
   task automatic sample;
     logic [Bits-1:0] outputs;
 
-    outputs = {reset, integrate, deintegrate, valid, overflow, code};
+    outputs = {reset, integrate, deintegrate, strobe, valid, overflow, code};
     samples++;
     for (int index = 0; index < Bits; index++) begin
       if ($isunknown(outputs[index]) && !unknown[index]) begin
