@@ -15,11 +15,12 @@ module activity_bench;
   reg        start = 1'b0;
   reg        comp = 1'b0;
   reg        cal = 1'b0;
-  wire       reset, integrate, deintegrate, valid, overflow;
+  wire       reset, integrate, deintegrate, strobe, valid, overflow;
   wire [7:0] code;
 
   integer trip_count = CalibrationCount;
   integer decisions = 0;
+  integer strobe_pulses = 0;
   integer clocks = 0;
   integer conversions = 0;
   integer failures = 0;
@@ -35,6 +36,7 @@ module activity_bench;
       .reset(reset),
       .integrate(integrate),
       .deintegrate(deintegrate),
+      .strobe(strobe),
       .code(code),
       .valid(valid),
       .overflow(overflow)
@@ -46,17 +48,17 @@ module activity_bench;
   always @(posedge clk) clocks <= clocks + 1;
 
   // behavioural comparator
-  // it decides in the low half of each de-integration clock, so decision k is sampled on
-  // rising edge k after deintegrate rose
-  always @(negedge clk) begin
-    if (deintegrate === 1'b1) begin
-      decisions <= decisions + 1;
-      comp <= decisions + 1 >= trip_count;
-    end else begin
-      decisions <= 0;
-      comp <= 1'b0;
-    end
+  // it decides on each falling edge of strobe and holds comp until the next, so a trip stays on
+  // comp through done, reset and integration; decision k is sampled on rising edge k after
+  // deintegrate rose
+  always @(posedge deintegrate) decisions = 0;
+
+  always @(negedge strobe) begin
+    decisions = decisions + 1;
+    comp <= decisions >= trip_count;
   end
+
+  always @(posedge strobe) strobe_pulses = strobe_pulses + 1;
 
   task automatic check(string name, integer actual, integer expected);
     if (actual !== expected) begin
@@ -82,11 +84,13 @@ module activity_bench;
     @(posedge clk);
     #1;
     first = clocks;
+    strobe_pulses = 0;
     @(negedge clk);
     start = 1'b0;
     @(posedge valid);
     #1;
     check("clocks", clocks - first, ConversionClocks - MeasureCount + count);
+    check("strobe pulses", strobe_pulses, count);
     check("code", code, code_expected);
     check("overflow", overflow, 0);
     check("reset", reset, 1);

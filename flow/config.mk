@@ -27,8 +27,13 @@ export PLACE_DENSITY = 0.50
 # clock tree
 # With the whole buffer list the tree builder chose clkbuf_16 throughout and
 # drew more than the registers. The two smallest buffers drive the 36
-# registers and two clock gates at 20 MHz within the slew and load limits.
+# registers and three clock gates at 20 MHz within the slew and load limits.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
+# Latency balancing is off. It put ten delay buffers ahead of the strobe gate, whose branch
+# ends at a port, which cost comp's half-period path 5.5 ns at the slow corner and the clock
+# 14 uW. CTS_ARGS replaces the flow's own arguments, so those are repeated.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -no_insertion_delay
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1

@@ -32,12 +32,17 @@ are drawn (layout/core.tcl); the comparator and the logic are not drawn as part 
 | code[7:0] | out | result, held until the next conversion ends |
 | valid | out | low for the done clock of a conversion, high with each new code |
 | overflow | out | the code was clamped at 0 or 255, or the count reached 511 |
+| strobe | internal | comparator clock from the logic, clk passed on de-integration clocks only |
 
 ## Timing
 
 Every output changes on the rising edge of clk. A conversion takes 8 clocks of reset, 32 of integration, N
-clocks of de-integration and one done clock after the edge that samples start. The comparator decides while
-clk is low, and the logic counts the clock on which it trips.
+clocks of de-integration and one done clock after the edge that samples start. The comparator is clocked only
+while de-integrating. A clock gate passes clk to strobe on de-integration clocks, so the first strobe pulse
+rises on the edge into de-integration. The comparator precharges while strobe is high and decides while it is
+low, and the logic samples comp on the next rising edge and counts the clock on which it trips. Between
+conversions strobe stays low and comp holds the last decision, which is 1 after a trip, through the done
+clock, reset and integration.
 
 ```
 clk          _|‾|_|‾|_|‾|_  ...  _|‾|_|‾|_  ...  _|‾|_|‾|_  ...  _|‾|_|‾|_|‾|_
@@ -45,6 +50,7 @@ start        _|‾‾‾|_______________________________________________________
 reset        ‾‾‾‾‾‾‾‾‾‾  8 clocks  ‾‾‾|________________________________|‾‾‾‾‾
 integrate    _____________________|‾‾‾ 32 clocks ‾‾‾|_____________________
 deintegrate  _______________________________________|‾‾‾ N clocks ‾|______
+strobe       _______________________________________|‾|_|‾ N |_|‾|________
 valid        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___|‾‾‾
 code         ====== previous code =============================X== new ==
 ```
@@ -57,8 +63,8 @@ code         ====== previous code =============================X== new ==
 | at 4 K, typical pedestal (N = 313) | 354 clocks, 17.7 us |
 | longest (N = 511) | 552 clocks, 27.6 us |
 
-Start is ignored while a conversion runs. The switch controls (reset, integrate, deintegrate) are internal
-to the column. Reset stays asserted while idle, so the capacitor is held cleared between conversions.
+Start is ignored while a conversion runs. The switch controls (reset, integrate, deintegrate) and strobe
+are internal to the column. Reset stays asserted while idle, so the capacitor is held cleared between conversions.
 
 ## Conversion modes
 
