@@ -1,6 +1,6 @@
 offset of the column referred to the input, reset level and comparator threshold
 
-.param start=0.075 stop=0.075 duration=7u
+.param xin=0
 
 vsupply vdd 0 {vdd}
 vvcm vcm_source 0 0.9
@@ -18,8 +18,8 @@ xintegrator vdd 0 out sum in vcm sense reset integrate integrator
 vreset reset 0 {vdd}
 vintegrate integrate 0 0
 
-* comparator alone, its input ramped from vcm + start to vcm + stop through the integrator's output resistance
-vlevel level_source vcm pwl(0 {start} {duration} {stop})
+* comparator alone, its input held at vcm + xin through the integrator's output resistance
+vlevel level_source vcm {xin}
 rlevel level_source level 1k
 xcomparator vdd 0 level vcm clock decision nbias pbias iref ncas comparator
 iref vdd iref 1u
@@ -33,35 +33,40 @@ cdecision decision 0 5f
 
 .control
 set num_threads=1
-
-* reset level, and the preamplifier's balance from two operating points 2 mV apart
 op
-let vos_mv = (v(in) - v(vcm)) * 1000
+let vos = v(in) - v(vcm)
+set vos_value = $&vos
+
+* bisection of the threshold on the second decision after each operating point, read off 90 ns to 100 ns
+* and never from a measure
+* The first decision after an operating point read up to 0.9 mV off the later ones, while the second
+* agreed with the third within 0.1 mV. Steps stay at 0.2 ns: with 0.5 ns steps the decisions within
+* 0.3 mV of the threshold scatter, and at 0.2 ns some samples still scatter over 0.5 mV.
+set low = 0.02
+set high = 0.14
+repeat 12
+  let middle = ($low + $high) / 2
+  set middle_value = $&middle
+  alterparam xin = $middle_value
+  reset
+  tran 0.2n 100n 90n
+  let tripped = mean(v(decision)) gt mean(v(vdd)) / 2
+  if tripped
+    set high = $middle_value
+  else
+    set low = $middle_value
+  end
+end
+let threshold = ($low + $high) / 2
+
+* 40 uS over 1.6 us plus 5 pF move the code by 11.04 LSB per mV of OTA offset;
+* the threshold moves it by one LSB per 1.25 mV about its 75 mV design value
+let offset_lsb = -1 * ($vos_value) * (40e-6 * 1.6e-6 + 5e-12) / 6.25e-15 + (threshold - 0.075) / 1.25e-3
+let offset_kelvin = offset_lsb / 53.76
+let vos_mv = ($vos_value) * 1000
+let threshold_mv = threshold * 1000
 echo "vos_mv = $&vos_mv"
-let lower = v(xcomparator.preamp_plus) - v(xcomparator.preamp_minus)
-set lower_value = $&lower
-alterparam start = 0.077
-alterparam stop = 0.077
-reset
-op
-let upper = v(xcomparator.preamp_plus) - v(xcomparator.preamp_minus)
-let balance = 0.075 - 0.002 * $lower_value / (upper - $lower_value)
-
-* ramp of 0.05 mV a clock over 3.5 mV either side of the balance
-* The latch adds about 0.7 mV sigma to the preamplifier's balance, so the span covers five sigmas; a threshold
-* outside it fails in sigil_ramp.offset. Steps stay at 0.2 ns, since with 0.5 ns the decisions within
-* 0.3 mV of the threshold scatter.
-let low = balance - 3.5e-3
-let high = balance + 3.5e-3
-set low_value = $&low
-set high_value = $&high
-alterparam start = $low_value
-alterparam stop = $high_value
-reset
-save v(decision) v(clock) v(level_source) v(vcm)
-tran 0.2n 7u 0 0.2n
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat v(decision) v(clock) v(level_source) v(vcm)
+echo "threshold_mv = $&threshold_mv"
+echo "offset_k = $&offset_kelvin"
 .endc
 .end
