@@ -37,7 +37,11 @@ op
 let vos = v(in) - v(vcm)
 set vos_value = $&vos
 
-* bisection of the threshold; the decision is read off the last 10 ns, never from a measure
+* bisection of the threshold on the second decision after each operating point, read off 90 ns to 100 ns
+* and never from a measure
+* The first decision after an operating point read up to 0.9 mV off the later ones, while the second
+* agreed with the third within 0.1 mV. Steps stay at 0.2 ns: with 0.5 ns steps the decisions within
+* 0.3 mV of the threshold scatter, and at 0.2 ns some samples still scatter over 0.5 mV.
 set low = 0.02
 set high = 0.14
 repeat 12
@@ -45,7 +49,7 @@ repeat 12
   set middle_value = $&middle
   alterparam xin = $middle_value
   reset
-  tran 0.2n 180n 170n
+  tran 0.2n 100n 90n
   let tripped = mean(v(decision)) gt mean(v(vdd)) / 2
   if tripped
     set high = $middle_value
