@@ -96,7 +96,7 @@ far above its level before the bias block starts leaves the threshold hundreds o
 mirror turns on (doc/failures/threshold-powerup-overshoot.md).
 
 The power-up testbench ramps the supply, vcm, the bolometer bias and the reference current from zero, holds
-rst_n low until the ramp ends, starts a calibration conversion after the 20 us wait and a late one 60 us
+rst_n low until the ramp ends, starts a calibration conversion after the 20 us wait and a late one 40 us
 after the ramp, and compares their raw counts. To save simulation time the clock runs only from 0.5 us before
 each calibration until after its conversion ends. The threshold settling is the time from the end of the ramp
 until the threshold stays within 0.5 LSB (0.625 mV) of its settled level, read with the clock stopped. The
