@@ -1,117 +1,21 @@
 import argparse
-import concurrent.futures
 import dataclasses
 import json
 import os
-import re
-import shutil
-import subprocess
-import threading
 
 import numpy as np
 
 from . import headroom, model, readout, waveform
+from .runs import Runner, read_deck, run_side_by_side
 from .waveform import printed
 
 MISMATCH_SEEDS = tuple(range(101, 131))
 FPN_COLUMNS = 1000
 FPN_SEED = 11
 STEP_KELVIN = 1e-3
-LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/design/(ota|integrator|mirror|comparator|bias)\.spice\s*$", re.M)
 HEADROOM_KELVIN = 4.88
 HEADROOM_COLUMNS = ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"]
-# ngspice runs of this bench at once, one thread each
-PARALLEL_RUNS = 4
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise waveform.WaveformError(f"{name} is not set")
-    return value
-
-
-class Runner:
-    """ngspice runs, each a deck of the kit header, the cells and a bench body in a folder of its own."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        with open(environment("SIGNOFF_HEADER")) as handle:
-            self.header = handle.read()
-
-    def mismatch_header(self, seed):
-        if ".param MC_MM_SWITCH=0" not in self.header or not re.search(r"seed=\d+", self.header):
-            raise waveform.WaveformError("kit header has no mismatch switch or seed")
-        text = self.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        return re.sub(r"seed=\d+", f"seed={seed}", text)
-
-    def prepare(self, name, body, header=None):
-        """Write a run's header and deck into a new folder; returns what run_side_by_side takes."""
-        folder = os.path.join(self.folder, name)
-        shutil.rmtree(folder, ignore_errors=True)
-        os.makedirs(folder)
-        body = LEAF_INCLUDE.sub("", body)
-        body = body.replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", environment("PDK_ROOT"))
-        title, _, rest = body.partition("\n")
-        with open(os.path.join(folder, f"{name}.header.spice"), "w") as handle:
-            handle.write(header or self.header)
-        deck = os.path.join(folder, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(f"{title}\n.include {name}.header.spice\n.include {environment('SIGNOFF_NETLIST')}\n{rest}")
-            if not rest.rstrip().endswith(".end"):
-                handle.write("\n.end\n")
-        return name, ["ngspice", "-b", deck], folder
-
-    def path(self, name, file):
-        return os.path.join(self.folder, name, file)
-
-
-def run_side_by_side(runs, limit=PARALLEL_RUNS):
-    """Output of each (name, command, folder), at most `limit` at once and started in order.
-
-    A failed run ends the others and raises.
-    """
-    lock = threading.Lock()
-    started = []
-    stopping = threading.Event()
-
-    def one(name, command, folder):
-        log_path = os.path.join(folder, f"{name}.log")
-        with open(log_path, "w") as log:
-            with lock:
-                if stopping.is_set():
-                    return None
-                process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-                started.append(process)
-            process.wait()
-        with open(log_path) as handle:
-            output = handle.read()
-        if process.returncode != 0 or re.search(r"^\s*Error", output, re.M):
-            raise waveform.WaveformError(f"ngspice failed on {name}: see {log_path}")
-        return output
-
-    outputs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=limit) as pool:
-        futures = {pool.submit(one, *run): run[0] for run in runs}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                outputs[futures[future]] = future.result()
-        except BaseException:
-            with lock:
-                stopping.set()
-                for process in started:
-                    if process.poll() is None:
-                        process.kill()
-            pool.shutdown(cancel_futures=True)
-            raise
-    return {name: outputs[name] for name, _, _ in runs}
-
-
-def read_deck(path):
-    if not os.path.exists(path):
-        raise waveform.WaveformError(f"{path}: missing")
-    with open(path) as handle:
-        return handle.read()
 
 
 # ota, capacitor and headroom term
@@ -146,8 +50,8 @@ def headroom_term(parameters, measured_loss):
 
 # mirror, comparator
 
-def comparator(output, folder, noise_output):
-    """Trip level, delay against overdrive and noise of the comparator.
+def comparator(output, folder):
+    """Trip level and delay against overdrive of the comparator.
 
     Near balance the latch's decision depends on its history, so the trip level is the lowest input at which
     the comparator first trips under the column's own ramp, from eight starting levels an eighth of a ramp
@@ -162,8 +66,7 @@ def comparator(output, folder, noise_output):
         table = waveform.read(os.path.join(folder, f"ramp_{start}.dat"),
                               ["time", "v(decision)", "v(clock)", "v(level)", "v(vcm)"])
         trips.append(ramp_trip(table))
-    trip, overdrive, delay = trip_table(trips)
-    return trip, overdrive, delay, 1e-6 * printed(noise_output, "comparator_noise_uv")
+    return trip_table(trips)
 
 
 # as set in bench/model/comparator.sp
@@ -201,6 +104,39 @@ def trip_table(trips):
     overdrive = np.maximum(levels - trip, 1e-6)
     order = np.argsort(overdrive, kind="stable")
     return trip, tuple(overdrive[order]), tuple(delays[order])
+
+
+# nominal parameters
+
+def nominal_runs(runner):
+    """The block runs behind every parameter of raw_count without noise: front end, comparator and mirror."""
+    return [
+        runner.prepare("headroom", read_deck("bench/headroom.sp")),
+        runner.prepare("comparator", read_deck("bench/model/comparator.sp")),
+        runner.prepare("mirror", read_deck("bench/mirror.sp")),
+    ]
+
+
+def nominal_parameters(outputs, runner, comparator_noise=0.0):
+    figures = front_end(outputs["headroom"], waveform.read(runner.path("headroom", "headroom.dat"), HEADROOM_COLUMNS))
+    measured_loss = figures.pop("measured_loss")
+    trip, overdrive, delay = comparator(outputs["comparator"], os.path.join(runner.folder, "comparator"))
+    parameters = model.Parameters(mirror_ratio=printed(outputs["mirror"], "ratio"), threshold=trip,
+                                  overdrive=overdrive, delay=delay, comparator_noise=comparator_noise, **figures)
+    parameters.headroom_loss = headroom_term(parameters, measured_loss)
+    return parameters
+
+
+def emit_nominal(parameters):
+    """Block figures and the 0 K raw count that the nominal parameters give."""
+    waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)
+    waveform.emit("ota_offset_mv", 1000 * parameters.ota_offset)
+    curve = {round(1000 * level): 20 * np.log10(gain) for level, gain in zip(parameters.ota_levels, parameters.ota_gain)}
+    waveform.emit("ota_gain_db_min", headroom.least_gain(curve))
+    waveform.emit("headroom_term_pct", 100 * parameters.headroom_loss)
+    waveform.emit("mirror_ratio", parameters.mirror_ratio)
+    waveform.emit("threshold_mv", 1000 * parameters.threshold)
+    waveform.emit("count_0k", float(model.raw_count(0.0, parameters)))
 
 
 # mismatch of the blocks that set gain and offset, one column a seed
@@ -329,26 +265,16 @@ def main():
         comparator_noise = "comparator noise at its threshold\n" + handle.read()
 
     # the transistor conversions take longest, so they start first
-    runs = [
-        runner.prepare("conversions", read_deck("bench/model/conversions.sp")),
-        runner.prepare("headroom", read_deck("bench/headroom.sp")),
-        runner.prepare("comparator", read_deck("bench/model/comparator.sp")),
-        runner.prepare("comparator_noise", comparator_noise),
-        runner.prepare("mirror", read_deck("bench/mirror.sp")),
-    ]
+    runs = [runner.prepare("conversions", read_deck("bench/model/conversions.sp")), *nominal_runs(runner),
+            runner.prepare("comparator_noise", comparator_noise)]
     for seed in MISMATCH_SEEDS:
         runs.append(runner.prepare(f"front_end_{seed}", FRONT_END_DECK, runner.mismatch_header(seed)))
         runs.append(runner.prepare(f"comparator_{seed}", COMPARATOR_DECK, runner.mismatch_header(seed)))
     outputs = run_side_by_side(runs)
 
     # block figures in a fixed order, whatever order the runs ended in
-    figures = front_end(outputs["headroom"], waveform.read(runner.path("headroom", "headroom.dat"), HEADROOM_COLUMNS))
-    measured_loss = figures.pop("measured_loss")
-    trip, overdrive, delay, noise = comparator(outputs["comparator"], os.path.join(runner.folder, "comparator"),
-                                               outputs["comparator_noise"])
-    parameters = model.Parameters(mirror_ratio=printed(outputs["mirror"], "ratio"), threshold=trip,
-                                  overdrive=overdrive, delay=delay, comparator_noise=noise, **figures)
-    parameters.headroom_loss = headroom_term(parameters, measured_loss)
+    noise = 1e-6 * printed(outputs["comparator_noise"], "comparator_noise_uv")
+    parameters = nominal_parameters(outputs, runner, noise)
     ratio, offset, threshold = mismatch(outputs, runner)
     with open(os.path.join(runner.folder, "parameters.json"), "w") as handle:
         saved = {**dataclasses.asdict(parameters), "mismatch_ratio": ratio.tolist(),
@@ -362,15 +288,8 @@ def main():
     code_0p5k, code_2k = conversion_codes(runner.path("conversions", "conversions.dat"))
 
     print("note: parameters from block runs at this corner, transistor conversions at 0.5 and 2 K in the same run")
-    waveform.emit("capacitance_pf", 1e12 * parameters.capacitance)
-    waveform.emit("ota_offset_mv", 1000 * parameters.ota_offset)
-    curve = {round(1000 * level): 20 * np.log10(gain) for level, gain in zip(parameters.ota_levels, parameters.ota_gain)}
-    waveform.emit("ota_gain_db_min", headroom.least_gain(curve))
-    waveform.emit("headroom_term_pct", 100 * parameters.headroom_loss)
-    waveform.emit("mirror_ratio", parameters.mirror_ratio)
-    waveform.emit("threshold_mv", 1000 * parameters.threshold)
+    emit_nominal(parameters)
     waveform.emit("comparator_noise_uv", 1e6 * parameters.comparator_noise)
-    waveform.emit("count_0k", float(model.raw_count(0.0, parameters)))
     waveform.emit("gain_error_pct", 100 * (linearity.gain - 1))
     waveform.emit("inl_lsb", linearity.inl)
     waveform.emit("model_step_2k", model_step)

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from . import readout, waveform
-from .model_bench import Runner, read_deck, run_side_by_side
+from .runs import Runner, read_deck, run_side_by_side
 
 DECK = "bench/powerup.sp"
 RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)

@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import numpy as np
 import pytest
@@ -8,12 +7,6 @@ import pytest
 from conftest import write_record
 from sigil_ramp import headroom, model, model_bench, waveform
 from test_headroom import gain_output, record as headroom_record
-
-HEADER = """* kit header
-.param MC_MM_SWITCH=0
-.lib /kit/models.lib tt
-.option seed=1 method=gear
-"""
 
 
 def test_front_end_reads_offset_loss_and_gain():
@@ -66,81 +59,81 @@ def test_balance_level_needs_one_crossing():
         model_bench.balance_level({"v-sweep": level, "balance": np.cos(40 * level)})
 
 
-def runner(tmp_path, monkeypatch, header=HEADER):
-    path = tmp_path / "header.spice"
-    path.write_text(header)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
-    return model_bench.Runner(str(tmp_path))
-
-
-def test_mismatch_header_turns_mismatch_on(tmp_path, monkeypatch):
-    text = runner(tmp_path, monkeypatch).mismatch_header(117)
-    assert ".param MC_MM_SWITCH=1" in text
-    assert "MC_MM_SWITCH=0" not in text
-    assert ".option seed=117 method=gear" in text
-    assert ".lib /kit/models.lib tt" in text
-
-
-@pytest.mark.parametrize("header", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
-                                    HEADER.replace(".option seed=1 ", ".option ")])
-def test_mismatch_header_without_switch_or_seed_fails(tmp_path, monkeypatch, header):
-    with pytest.raises(waveform.WaveformError):
-        runner(tmp_path, monkeypatch, header).mismatch_header(101)
-
-
-def test_unset_header_fails(monkeypatch, tmp_path):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(waveform.WaveformError, match="SIGNOFF_HEADER"):
-        model_bench.Runner(str(tmp_path))
-
-
 @pytest.mark.parametrize("trip_mv", [399.9, -399.9])
 def test_comparator_without_a_trip_fails(tmp_path, trip_mv):
     with pytest.raises(waveform.WaveformError, match="trip level"):
-        model_bench.comparator(f"trip_mv = {trip_mv}\n", str(tmp_path), "comparator_noise_uv = 100\n")
+        model_bench.comparator(f"trip_mv = {trip_mv}\n", str(tmp_path))
 
 
-def test_comparator_reads_trip_delay_and_noise(tmp_path):
+def ramp_files(folder, first_clock=16):
     from test_model import ramp_record
     for index, start in enumerate(model_bench.RAMP_STARTS):
-        write_record(tmp_path / f"ramp_{start}.dat", ramp_record(16 + index % 2, (0.4 + 0.1 * index) * 1e-9))
-    trip, overdrive, delay, noise = model_bench.comparator("trip_mv = 76.9\n", str(tmp_path),
-                                                           "comparator_noise_uv = 100.19\n")
+        write_record(folder / f"ramp_{start}.dat", ramp_record(first_clock + index % 2, (0.4 + 0.1 * index) * 1e-9))
+
+
+def test_comparator_reads_trip_and_delay(tmp_path):
+    ramp_files(tmp_path)
+    trip, overdrive, delay = model_bench.comparator("trip_mv = 76.9\n", str(tmp_path))
     assert trip == pytest.approx(0.055 + 1.25e-3 * 16.5, abs=1e-6)
     assert overdrive[-1] == pytest.approx(1.25e-3, abs=1e-6)
-    assert noise == pytest.approx(100.19e-6)
+    assert delay[0] == pytest.approx(0.4e-9, abs=0.06e-9)
 
 
-def python(code):
-    return [sys.executable, "-c", code]
+# nominal parameters from the three block runs' outputs
+
+class Folders:
+    def __init__(self, folder):
+        self.folder = str(folder)
+
+    def path(self, name, file):
+        return os.path.join(self.folder, name, file)
 
 
-def test_runs_side_by_side_keep_their_order(tmp_path):
-    runs = []
-    for index in range(6):
-        folder = tmp_path / f"run_{index}"
-        folder.mkdir()
-        runs.append((f"run_{index}", python(f"print('value = {index}')"), str(folder)))
-    outputs = model_bench.run_side_by_side(runs, limit=3)
-    assert list(outputs) == [name for name, _, _ in runs]
-    assert [waveform.printed(output, "value") for output in outputs.values()] == list(range(6))
+def nominal_outputs(tmp_path, first_clock=16, ratio=0.12, offset=0.0):
+    for name in ("headroom", "comparator"):
+        (tmp_path / name).mkdir()
+    write_record(tmp_path / "headroom" / "headroom.dat", headroom_record(0.0, offset, -1))
+    ramp_files(tmp_path / "comparator", first_clock)
+    gains = gain_output({level: 120.0 for level in headroom.GAIN_LEVELS_MV})
+    return {"headroom": gains, "comparator": "trip_mv = 76.9\n", "mirror": f"ratio = {ratio}\n"}
 
 
-SLOW_RUN = """import time
-for _ in range(6000):
-    time.sleep(0.05)
-open("finished", "w").close()
-"""
+def test_nominal_parameters_give_the_0k_count(tmp_path, capsys):
+    # no pair current at 0 K: the ramp of 1.2 mV a clock meets 75.625 mV after 63.02 clocks, so decision 64 trips
+    outputs = nominal_outputs(tmp_path)
+    parameters = model_bench.nominal_parameters(outputs, Folders(tmp_path))
+    assert parameters.threshold == pytest.approx(0.075625, abs=1e-6)
+    assert parameters.mirror_ratio == pytest.approx(0.12)
+    assert parameters.comparator_noise == 0.0
+    assert int(model.raw_count(0.0, parameters)) == 64
+    model_bench.emit_nominal(parameters)
+    assert waveform.printed(capsys.readouterr().out, "count_0k") == 64
 
 
-@pytest.mark.parametrize("failing", ["import sys; sys.exit(2)", "print('Error: no such vector')"])
-def test_a_failed_run_ends_the_others(tmp_path, failing):
-    # a slow run that is not ended writes its marker after about five minutes
-    runs = []
-    for index in range(5):
-        folder = tmp_path / f"run_{index}"
-        folder.mkdir()
-        runs.append((f"run_{index}", python(failing if index == 2 else SLOW_RUN), str(folder)))
-    with pytest.raises(waveform.WaveformError, match="run_2"):
-        model_bench.run_side_by_side(runs, limit=4)
-    assert not [name for name, _, folder in runs if os.path.exists(os.path.join(folder, "finished"))]
+@pytest.mark.parametrize("ratio, first_clock, count", [(0.06, 16, 127), (0.12, 24, 72), (0.24, 16, 33)])
+def test_nominal_count_follows_ratio_and_trip(tmp_path, ratio, first_clock, count):
+    parameters = model_bench.nominal_parameters(nominal_outputs(tmp_path, first_clock, ratio), Folders(tmp_path))
+    assert int(model.raw_count(0.0, parameters)) == count
+
+
+def test_nominal_offset_sets_the_0k_charge(tmp_path):
+    # the junction 2 mV above vcm draws 80 nA out of the pair at 0 K, so the output starts 25.6 mV high and
+    # the ramp meets the trip level after 40.02 clocks
+    parameters = model_bench.nominal_parameters(nominal_outputs(tmp_path, offset=2e-3), Folders(tmp_path))
+    assert parameters.ota_offset == pytest.approx(2e-3, abs=1e-6)
+    assert int(model.raw_count(0.0, parameters)) == 41
+
+
+@pytest.mark.parametrize("missing", ["mirror", "headroom.dat", "ramp"])
+def test_nominal_parameters_fail_on_a_missing_input(tmp_path, missing):
+    outputs = nominal_outputs(tmp_path)
+    if missing == "mirror":
+        outputs["mirror"] = "ratio = \n"
+    elif missing == "headroom.dat":
+        os.remove(tmp_path / "headroom" / "headroom.dat")
+    else:
+        os.remove(tmp_path / "comparator" / f"ramp_{model_bench.RAMP_STARTS[3]}.dat")
+    with pytest.raises(waveform.WaveformError):
+        model_bench.nominal_parameters(outputs, Folders(tmp_path))
+
+
