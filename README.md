@@ -126,8 +126,10 @@ The column bench's saved nodes are the ones it measures, its time step is set by
 time points a clock) rather than by the maximum step, and its slots are within about 6 % of the slowest
 corner's conversions, so its deck was left as it was. Raising the maximum step to 20 ns or using 1 ns clock
 edges did not shorten a 10 us stretch of it by more than the spread between runs on a loaded machine (scratch
-copies of the deck, 2026-12-23). The model bench runs its block simulations four at a
-time, the threshold fault reruns the model at typical only, and the longest benches start first.
+copies of the deck, 2026-12-23). The model bench runs its block simulations side by side on
+as many cores as signoff grants it, and outside signoff on the process's CPU affinity. Signoff grants a bench one
+core, so there its runs go one at a time while other benches take the other cores. The threshold fault reruns
+only the pedestal bench at typical, and the longest benches start first.
 
 ![drawn core](doc/core_layout.png)
 
@@ -184,7 +186,7 @@ corners and at two crossings where a block once missed a row.
 | startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
 | noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
 | offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
-| model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, four ngspice runs side by side | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |
+| model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, as many ngspice runs side by side as the cores signoff grants | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |
 | overload | whole column with the logic: a 2 K conversion, an 8 K conversion that runs to 511 and sets overflow, then 2 K again | overload_recovery_lsb |
 | powerup | whole column with the logic, supply, vcm, bolometer biases and Iref ramped from zero in 1 us and in 100 us (two runs side by side), rst_n released at the end of the ramp, a calibration after the 20 us wait and a late one; the clock runs only around each calibration | calibration_error_lsb, threshold_settle_us |
 | logic | Verilator testbench of control.sv around a behavioural column that trips where the model says, then the Icarus reset test | failures, reset_unknowns |
@@ -226,7 +228,7 @@ applies to a copy of the project, and each must turn a passing row into a failin
 |---|---|---|
 | startup_never_fires | the start-up kick's gate on vss, in the bias netlist and its layout | bias_startup (column) |
 | mirror_output_via | the via from the mirror's output unit to its output cascode left out of the layout | lvs (core) |
-| threshold_turnaround | the threshold copy's cascodes drain straight into the threshold node, missing its PMOS turnaround | model_pedestal (model, tt) |
+| threshold_turnaround | the threshold copy's cascodes drain straight into the threshold node, missing its PMOS turnaround | model_pedestal (pedestal, tt) |
 | clamp_high_off_by_one | the high clamp compares with >= instead of > | logic_bench |
 
 `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
