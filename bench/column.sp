@@ -83,6 +83,7 @@ xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+option method=trap
 tran 5n 76.5u
 set wr_singlescale
 set wr_vecnames
