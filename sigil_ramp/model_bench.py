@@ -184,7 +184,9 @@ xcomparator vdd 0 level vcm vdd decision nbias pbias iref ncas comparator
 set num_threads=1
 
 * preamplifier balance against the input level, latch held in reset
-dc vlevel 0.7 1.1 0.002
+* 30 to 130 mV above vcm holds the threshold at every corner with room for its mismatch (sigma near 1.6 mV);
+* on the same 2 mV grid as the old 0.7 to 1.1 V sweep it reads the same balance for a third of the cost
+dc vlevel 0.93 1.03 0.002
 set wr_singlescale
 set wr_vecnames
 wrdata balance.dat v(xcomparator.preamp_plus,xcomparator.preamp_minus)
@@ -199,7 +201,7 @@ def mismatch(outputs, runner):
         output = outputs[f"front_end_{seed}"]
         ratio.append(printed(output, "ratio"))
         offset.append(printed(output, "vos"))
-        table = waveform.read(runner.path(f"comparator_{seed}", "balance.dat"), min_rows=100)
+        table = waveform.read(runner.path(f"comparator_{seed}", "balance.dat"), min_rows=50)
         threshold.append(balance_level(table) - model.VCM)
     return np.array(ratio), np.array(offset), np.array(threshold)
 

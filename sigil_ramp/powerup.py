@@ -9,7 +9,7 @@ from .runs import Runner, read_deck, run_side_by_side
 DECK = "bench/powerup.sp"
 RAMP_LINE = re.compile(r"^\.param ramp=\S+$", re.M)
 # supply ramps of the two cases
-# Each case is its own ngspice run in its own folder, side by side. In one deck both columns would share
+# Each case is its own ngspice run in its own folder. In one deck both columns would share
 # one time step, so each would pay for the other's clocked stretches as well.
 RAMPS = {"1us": "1u", "100us": "100u"}
 COLUMNS = readout.RECORD_COLUMNS + ["threshold"]
@@ -92,10 +92,10 @@ def main():
     folder = waveform.run_folder()
     text = read_deck(DECK)
 
-    # both cases at once, one thread each
+    # side by side as far as the cores that signoff grants the bench allow, one thread each
     runner = Runner(folder)
     runs = [runner.prepare(f"ramp_{name}", case_deck(text, ramp)) for name, ramp in RAMPS.items()]
-    run_side_by_side(runs, limit=len(runs))
+    run_side_by_side(runs)
 
     each = {}
     for name, ramp in RAMPS.items():
