@@ -25,8 +25,8 @@ each analysis) the sample took 36.5 core-seconds. The operating point took 0.44 
 | first decision | bisection on the first decision after each operating point, 50 ns runs (`tran 0.2n 50n 40n`) | 16.4 core-s (build/sim-offset-first, 30 samples, 491.5 core-s) |
 | second decision | bisection on the second decision after each operating point, 100 ns runs | 21.4 core-s (build/sim-offset-second, 30 samples, 643.3 core-s) |
 
-The ramp deck and its reader, sigil_ramp/offset.py with tests/test_offset.py, are in commit bbc40e6 of
-this branch. The deck finds the preamplifier's balance from two operating points 2 mV apart and ramps the
+The ramp deck and its reader, sigil_ramp/offset.py with tests/test_offset.py, are in commit bbc40e6, which
+the bisection on the second decision replaced. The deck finds the preamplifier's balance from two operating points 2 mV apart and ramps the
 input from 3.5 mV below it to 3.5 mV above it over 140 clocks. Over the 30 seeds of build/sim-offset-old
 the old threshold sat between 1.60 mV below and 1.45 mV above that balance, with a sigma of 0.70 mV
 (scratch operating points, build/scratch-offset-a/bal_*.log), so a narrower ramp would miss some samples.
