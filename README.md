@@ -155,9 +155,12 @@ with the steering gate's closing and closes only after the steering gate has ope
 
 The control logic is synthesisable SystemVerilog in logic/. control.sv holds the sequencer, the 9-bit counter,
 the stored 0 K count S and the output register with its clamp, and control_cosim.sv wraps it with one input
-vector {cal, comp, start, rst_n, clk} and one output vector {reset, integrate, deintegrate, valid, overflow,
-code[7:0]} for ngspice's d_cosim. A conversion is 8 clocks of reset, 32 of integration, then de-integration
-until the comparator trips or the count reaches 511, and one done clock.
+vector {cal, comp, start, rst_n, clk} and one output vector {reset, integrate, deintegrate, strobe, valid,
+overflow, code[7:0]} for ngspice's d_cosim. A conversion is 8 clocks of reset, 32 of integration, then de-integration
+until the comparator trips or the count reaches 511, and one done clock. strobe, the comparator's clock, is
+clk passed by the kit's clock gate on de-integration clocks only. The gate is enabled from the next phase, so
+the first strobe pulse rises on the edge into de-integration; in reset and integration the latch is held and
+comp keeps its last decision, which the logic ignores there.
 
 | Output | Meaning |
 |---|---|
@@ -179,17 +182,18 @@ corners and at two crossings where a block once missed a row.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches, a calibration conversion at 0 K, then conversions at 0.5, 2, 3.5, 0 and 4 K | count_0k, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw |
+| column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches and on strobe, a calibration conversion at 0 K, a conversion whose input brings the integrated level just over the threshold (raw count 1 to 3), then conversions at 0.5, 2, 3.5, 0 and 4 K; kickback_uv is the largest departure of out from a parabola fitted to each integration window, two clocks in from each end | count_0k, first_count, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw, kickback_uv |
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
 | headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz, phase_clearance_*_deg (least distance from -180 deg below crossover) |
 | startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
 | noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
-| offset | OTA reset level and comparator threshold under mismatch, referred to the input | offset_k |
+| offset | OTA reset level from an operating point and comparator threshold by bisection on the second decision after each operating point (12 runs of 100 ns a sample, doc/offset_methods.md), under mismatch, referred to the input | offset_k |
+| pedestal | the model bench's headroom, comparator trip and mirror runs at the corner, and the model's raw count at 0 K without comparator noise; the threshold fault's target | count_0k and the block figures |
 | model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, as many ngspice runs side by side as the cores signoff grants | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |
 | overload | whole column with the logic: a 2 K conversion, an 8 K conversion that runs to 511 and sets overflow, then 2 K again | overload_recovery_lsb |
-| powerup | whole column with the logic, supply, vcm, bolometer biases and Iref ramped from zero in 1 us and in 100 us (two runs side by side), rst_n released at the end of the ramp, a calibration after the 20 us wait and a late one; the clock runs only around each calibration | calibration_error_lsb, threshold_settle_us |
-| logic | Verilator testbench of control.sv around a behavioural column that trips where the model says, then the Icarus reset test | failures, reset_unknowns |
+| powerup | whole column with the logic, supply, vcm, bolometer biases and Iref ramped from zero in 1 us and in 100 us (two runs, side by side where signoff grants two cores), rst_n released at the end of the ramp, a calibration after the 20 us wait and one 40 us after the ramp; the clock runs only around each calibration | calibration_error_lsb, threshold_settle_us |
+| logic | Verilator testbench of control.sv around a behavioural column that trips where the model says, its comparator deciding on strobe's falling edges and holding between them, then the Icarus reset test | failures, reset_unknowns |
 | flow | the kit's stock OpenROAD flow on control.sv (sky130hd), timed at the slow and fast Liberty with a 5 % derate, power from a gate-level simulation of back-to-back conversions | setup_slack_ns, hold_slack_ns, violations, power_uw |
 
 The headroom bench reads the integration capacitance from a second integrator block with every switch open,
@@ -221,7 +225,7 @@ the stored count take their clock from the kit's clock-gate cell (sky130_fd_sc_h
 clocks where they load, and the phase register with the switch controls likewise only where the phase
 changes. logic/cells/ holds a behavioural model of that cell for simulation.
 
-Four planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ that signoff
+Five planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ that signoff
 applies to a copy of the project, and each must turn a passing row into a failing one.
 
 | Fault | Slip | Caught by |
@@ -230,6 +234,7 @@ applies to a copy of the project, and each must turn a passing row into a failin
 | mirror_output_via | the via from the mirror's output unit to its output cascode left out of the layout | lvs (core) |
 | threshold_turnaround | the threshold copy's cascodes drain straight into the threshold node, missing its PMOS turnaround | model_pedestal (pedestal, tt) |
 | clamp_high_off_by_one | the high clamp compares with >= instead of > | logic_bench |
+| strobe_enable_late | the strobe's clock gate enabled from the registered deintegrate rather than the next phase, so the first strobe pulse comes one clock late and the held decision is counted | logic_bench |
 
 `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
 pedestal at tt from -40 C to 125 C, outside CI; doc/crossings.md records each run.
