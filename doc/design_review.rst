@@ -9,7 +9,9 @@ corner, its netlists, benches and waveforms were read at tt, ss_cold and ff_hot 
 plan (pedestal, 9-bit count, calibration conversion, headroom term) was read once more (R3 rows). Once the
 column was signed off, its netlists, benches, configurations and documents were read again, the column, ota_loop
 and start-up benches were run again, the column was simulated from a supply ramp, and changes were planted in a
-copy of the measurement code (RV2 rows). Each finding
+copy of the measurement code (RV2 rows). Once CI on two cores had run past its time limit, the plan's CI time,
+the comparator's strobe and the later work's budgets were read against measured costs (RV3 rows; RV3-3 and
+RV3-4 belong to the trim DAC and stay open there). Each finding
 is listed with its failing case, its severity, the fix and the run that covers it. A row marked open names
 what will cover it.
 
@@ -294,3 +296,40 @@ what will cover it.
      - overload at tt, ss_cold and ff_hot; ota_loop at every corner.
      - fixed; 0 LSB at tt, ss_cold and ff_hot (run column8), clearance in de-integration 14.1 to 18.3 deg
        at five corners (run core4)
+   * - RV3-1
+     - A machine, and so CI, may have two cores, and a CI run over 120 minutes does not land. Pinned to two
+       cores, `.ci/run` of 284ebf2 took 2 h 20 min (274 core-minutes) and failed: the column deck at ss_cold
+       ran past signoff's 30-minute time-out while sharing the two cores with up to seven other runs. The
+       StrongARM latch, clocked on every cycle, set most of the time points also where no decision is used.
+     - Blocks landing.
+     - The comparator strobed only while de-integrating; KLU and trap in the whole-column decks, with the same
+       codes as gear at every corner; the offset bench's bisection on the second decision in 100 ns runs; a
+       pedestal bench for the threshold fault; a narrower mismatch sweep; side-by-side runs that follow the
+       cores signoff grants; configurations one after the other below four cores; `.ci/run` printing its
+       core-minutes.
+     - `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in the README's CI table.
+     - fixed; 64.7 minutes and 123.0 core-minutes on two cores, both configurations SIGNOFF PASS (runs column9 and core5)
+   * - RV3-2
+     - The strobe saves only where the latch is now idle (de-integration is 1,010 of the column deck's 1,470
+       clocks at tt), so the named levers alone bring 270 core-minutes to about 195, and the modes and the
+       trim search add 60 to 70 more; a core-second measured beside other runs drifts with the load.
+     - Breaks the budget.
+     - The budget is set on a two-core run of `.ci/run`, not on core-seconds alone; every bench's
+       core-seconds at tt are recorded with the run that gave them, so that a new bench is costed against
+       them. The overload case keeps its own bench at every corner.
+     - The two-core run and the cost runs in the README's CI table.
+     - fixed; 123.0 core-minutes in 64.7 minutes on two cores (run column9), bench costs from the cost runs of
+       2026-12-24
+   * - RV3-5
+     - The kit's clock gate holds its output low, so the held latch sits in evaluation and comp keeps the last
+       trip's 1 through reset and integration. With the gate enabled from the registered deintegrate the
+       first precharge comes one clock into de-integration and every conversion reads N = 1; a behavioural
+       comparator that drives comp to 0 outside de-integration passes this.
+     - Minor.
+     - The gate is enabled from the next phase, so the first strobe pulse rises on the edge into
+       de-integration. The logic bench's comparator decides only on strobe's falling edges and holds between
+       them, and the planted fault strobe_enable_late (the gate enabled one clock late) fails logic_bench. The
+       column bench converts once with an input set to end at a count of 2 or 3; the project row
+       first_decision holds it to 1 to 3 at every corner.
+     - logic bench and the strobe_enable_late fault; column at tt, ss_cold and ff_hot.
+     - fixed; first_count 2, 2 and 2 at tt, ss_cold and ff_hot, strobe_enable_late caught by logic_bench (run column9)

@@ -27,55 +27,59 @@ offset and its corner's pedestal error as well.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-23 (run column8, the one inside
-`.ci/run` on a clean clone of c754e6a), with ota, integrator, mirror and bias extracted from their layout
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run column9, the one inside
+`.ci/run` pinned to two cores on a clean clone of c445dc5), with ota, integrator, mirror and bias extracted from their layout
 (capacitance only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such
 runs "on the schematic" because one block of the bench is not drawn. The drawn core's rows come from
-`signoff run signoff/core.toml` in the same `.ci/run` (run core4), every block of those benches drawn and
+`signoff run signoff/core.toml` in the same `.ci/run` (run core5), every block of those benches drawn and
 extracted. Both end SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column8 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column8 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 182, 182, 182 | column, tt, ss_cold, ff_hot, column8 | met |
-| power | at most 180 uW | 87.9 uW (analog only) | column, tt, column8 | met |
-| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core4 | met |
-| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core4 | met |
-| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core4 | met |
-| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column8 | met |
-| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column8 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column8 | met |
-| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core4 | met, least in reset at ss 1.62 V -40 C low passives |
-| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core4 | met |
-| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column8 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column8 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column8 | met |
-| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column8 | met |
-| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column8 | met |
-| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column8 | met |
-| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column8 | met |
-| model_agreement | at most 2 LSB | 0, 0, 0 LSB | model and transistors, tt, ss_cold, ff_hot, column8 | met |
-| model_pedestal (project) | at least 44 LSB | 66 | model, tt, column8 | met |
-| logic_bench | no failure | 0 of 73,638 checks | logic, Verilator, column8 | met |
-| logic_reset | no unknown output | 0 | logic, Icarus, column8 | met |
-| setup_slack | at least 0 ns | 9.18 ns (slow corner) | flow, slow and fast, 5 % derate, column8 | met |
-| hold_slack | at least 0 ns | 0.261 ns (fast corner) | flow, slow and fast, 5 % derate, column8 | met |
-| route_violations | none | 0 | flow, column8 | met |
-| logic_power (stretch) | none | 28.3 uW | flow, tt, simulated activity, column8 | printed |
-| column_power_uw (goal) | at most 180 uW | 116.2 uW | column and flow, tt, column8 | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column9 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column9 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 182, 183, 182 | column, tt, ss_cold, ff_hot, column9 | met |
+| power | at most 180 uW | 86.8 uW (analog only) | column, tt, column9 | met |
+| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core5 | met |
+| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core5 | met |
+| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core5 | met |
+| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column9 | met |
+| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column9 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column9 | met |
+| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core5 | met, least in reset at ss 1.62 V -40 C low passives |
+| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core5 | met |
+| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column9 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column9 | met |
+| first_decision (project) | raw count 1 to 3 | 2, 2, 2 | column, a conversion set to end at 2 or 3, tt, ss_cold, ff_hot, column9 | met |
+| integration_kickback (project) | at most 125 uV | 40.5, 46.7, 37.4 uV | column, tt, ss_cold, ff_hot, column9 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column9 | met |
+| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column9 | met |
+| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column9 | met |
+| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column9 | met |
+| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column9 | met |
+| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column9 | met |
+| model_pedestal (project) | at least 44 LSB | 66 | pedestal, tt, column9 | met |
+| logic_bench | no failure | 0 of 98,290 checks | logic, Verilator, column9 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column9 | met |
+| setup_slack | at least 0 ns | 7.69 ns (slow corner) | flow, slow and fast, 5 % derate, column9 | met |
+| hold_slack | at least 0 ns | 0.134 ns (fast corner) | flow, slow and fast, 5 % derate, column9 | met |
+| route_violations | none | 0 | flow, column9 | met |
+| logic_power (stretch) | none | 26.3 uW | flow, tt, simulated activity, column9 | printed |
+| column_power_uw (goal) | at most 180 uW | 113.1 uW | column and flow, tt, column9 | met |
 
-The same run gives these codes, with power over whole conversions. The calibration conversion is the raw
-count; the others are calibrated.
+The same run gives these codes, with power over whole conversions. The calibration conversion and the one
+near the first decision give raw counts; the others are calibrated. Before the comparator was strobed, run
+column8 read the same codes within 1 LSB (0.5 K at ss_cold 32, 2 K at ff_hot 118, 4 K at tt 248) and an
+analog power of 87.9, 56.8 and 145.3 uW; the latch now idles outside de-integration.
 
-| Corner | Calibration | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
-|---|---|---|---|---|---|---|---|
-| tt | 69 | 31 | 118 | 213 | 4 | 248 | 87.9 uW |
-| ss_cold | 85 | 32 | 118 | 214 | 4 | 248 | 56.8 uW |
-| ff_hot | 56 | 31 | 118 | 213 | 4 | 247 | 145.3 uW |
+| Corner | Calibration | Near first decision | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 69 | 2 | 31 | 118 | 213 | 4 | 247 | 86.8 uW |
+| ss_cold | 85 | 2 | 31 | 118 | 214 | 4 | 248 | 56.0 uW |
+| ff_hot | 56 | 2 | 31 | 117 | 213 | 4 | 247 | 143.5 uW |
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column8) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column9) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
 preamplifier's pole (2.83 mK), the comparator with its latch (1.27 mK, the latch alone 0.87 mK), the threshold
 source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK). The kit's
@@ -84,52 +88,95 @@ preamplifier's loads is missing from the estimate; the goal above keeps 0.8 mK o
 
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
-read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core4), so the step term at 125 C
+read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core5), so the step term at 125 C
 stands 0.01 % over its budget while the row holds. The headroom bench no longer runs at tt and ff_hot, where
 the row does not apply.
 
 In de-integration the OTA loop's phase comes within 14.1 to 18.3 deg of -180 deg below its crossover (at tt near
 0.09 MHz, where a scratch rerun of ota_loop read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
-while integrating (ota_loop, phase_clearance_*_deg, five corners, core4). The overload bench shows that an over-range conversion
+while integrating (ota_loop, phase_clearance_*_deg, five corners, core5). The overload bench shows that an over-range conversion
 that runs to the 511 count does not disturb the next: its 2 K code equals the one before it at every corner
-(122, 138 and 109 at tt, ss_cold and ff_hot with S = 65, run column8).
+(122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column9).
 
 After a supply ramp of 1 us the threshold settles within 0.5 LSB in 10.5, 12.0 and 9.4 us at tt, ss_cold and
 ff_hot (1.4 to 2.2 us after a 100 us ramp), so the datasheet's 20 us wait before the first calibration leaves
-8 us in hand (powerup, run column8). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
+8 us in hand (powerup, run column9). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
 at ss_cold and 0.64 uA at ff_hot once the bias runs (read from the startup bench's extracted bias block at
 20 us, scratch runs of 2026-12-23 in build/sim-startup-core-*, not kept).
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
-run core4). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
+run core5). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
 not drawn. design/column.spice holds an estimate of every wire between the cells, and design/comparator.spice
 one of every net inside the comparator, sized from a stack of the cells 155 um wide at 0.15 fF/um; the
 headroom, ota_loop and startup benches carry the same loads on the nets they hold.
 
 ### CI time
 
-`.ci/run` on a clean clone of c754e6a with an empty HOME took 27.8 minutes on 8 cores (1,669 s, the run
-that gave column8 and core4). The two configurations run side by side. A second `.ci/run` on a clean clone
-of 14390f8, which changed only documents and plots, took 28.6 minutes (1,717 s: column spec 1,465 s, faults
-224 s, core 212 s) with identical values.
+A machine of this project, and so its CI, may have only two cores, and a CI run longer than 120 minutes does
+not land. `.ci/run` prints its wall time and its core-minutes (the user and system time of every process it
+waited for, from bash's `times`) as its last line. The run that gave column9 and core5, `taskset -c 0,1 bash
+.ci/run` on a clean clone of c445dc5 with an empty HOME and ../shared beside it, took 64.7 minutes (3,884 s) and printed
+123.0 core-minutes; both configurations ended SIGNOFF PASS. Before the changes below, the same command on a
+clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed, because the column deck at ss_cold
+ran past signoff's 30-minute time-out while it shared two cores with up to seven other ngspice runs.
 
 | Part | Time |
 |---|---|
-| build (venv, d_cosim library, layout) and pytest | 27 s |
-| column.toml, spec group | 1,403 s |
-| column.toml, faults group | 239 s |
-| column.toml in all | 1,642 s |
-| core.toml in all, beside column.toml | 210 s |
-| `make column` alone, one core (run build/column of 2026-12-23, on an otherwise idle machine) | 687 s (11 min 27 s) |
+| build (venv, d_cosim library, layout) and pytest | 50 s |
+| column.toml, spec group | 3,312 s |
+| column.toml, faults group | 262 s |
+| column.toml in all | 3,575 s |
+| core.toml in all, after column.toml | 259 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes |
 
-The column bench's saved nodes are the ones it measures, its time step is set by the clock's edges (about 120
-time points a clock) rather than by the maximum step, and its slots are within about 6 % of the slowest
-corner's conversions, so its deck was left as it was. Raising the maximum step to 20 ns or using 1 ns clock
-edges did not shorten a 10 us stretch of it by more than the spread between runs on a loaded machine (scratch
-copies of the deck, 2026-12-23). The model bench runs its block simulations side by side on
-as many cores as signoff grants it, and outside signoff on the process's CPU affinity. Signoff grants a bench one
-core, so there its runs go one at a time while other benches take the other cores. The threshold fault reruns
-only the pedestal bench at typical, and the longest benches start first.
+Each bench alone at tt, `signoff sim signoff/column.toml BENCH --corner tt -j 1 --out build/cost-BENCH`
+under `/usr/bin/time` (user plus system), with up to eight simulations at once on an eight-core machine
+(cost runs of 2026-12-24). The figures before are those of the same benches on 284ebf2, taken with `-j 4`
+beside two other simulations, so the two columns compare only roughly.
+
+| Bench | core-seconds at tt | before | runs in CI |
+|---|---|---|---|
+| column | 587 (ss_cold 581, ff_hot 509) | 1,146 | tt, ss_cold, ff_hot |
+| model | 538 | 1,117 | tt, ss_cold, ff_hot |
+| overload | 470 | 813 | tt, ss_cold, ff_hot |
+| powerup (two ramps) | 257 | 685 | tt, ss_cold, ff_hot |
+| offset (30 samples) | 666 | 1,506 | tt |
+| pedestal | 243 | (in model) | tt, and once more in the threshold fault |
+| flow | 174 | 266 | once |
+| headroom | 151 | | the corners of its rows |
+| noise | 34 | 48 | tt |
+| startup | 30 | | the corners of its rows, and in the start-up fault |
+| mirror | 21 | | the corners of its rows |
+| logic | 15 | 15 | once, and in the two logic faults |
+| ota_loop | 11 | | the corners of its rows |
+
+Where the time went, and what changed:
+
+- The comparator is clocked only while de-integrating (the strobe, under Blocks). In a 19.5 us scratch
+  stretch of the column deck at tt (the calibration, the near-first-decision conversion and 0.5 K, gear) the
+  latch clocked on every cycle took 233.9 core-seconds against 181.6 strobed, with the same counts (69, 2 and
+  96), and the largest departure of out from a smooth ramp while integrating fell from 2,671 uV to 10.5 uV.
+- KLU (`.option klu`) in the four whole-column transient decks (column, overload, powerup, the model's
+  conversions); the .noise decks keep the default solver.
+- Trap integration in the same four decks. Gear and trap gave the same codes and counts at
+  tt, ss_cold and ff_hot in the column, overload, power-up and conversions decks, the power to 0.03 % and the
+  threshold settling to 6 ns (scratch pairs of 2026-12-23 and 2026-12-24); trap took about three quarters of
+  the core time (the column deck 592, 606 and 570 core-seconds against 773, 872 and 797 with gear).
+- The offset bench bisects the comparator's threshold on the second decision after each operating point in
+  100 ns runs instead of the third in 180 ns runs. One slow ramp a sample, read like the model bench's trip
+  level, needed the same 0.2 ns steps and cost twice the old bisection; doc/offset_methods.md records the
+  methods, their agreement on the same seeds and their cost.
+- The threshold fault reruns the pedestal bench (three block runs) instead of the whole model bench.
+- The model bench's mismatch comparators sweep 30 to 130 mV above vcm instead of 0.7 to 1.1 V, on the same
+  grid, reading the same balance (to the microvolt on ten seeds in a scratch run) for a third of the cost.
+  One deck holding all 30 mismatch columns cost more than 30 runs (doc/failures/model-mismatch-runs.md).
+- The power-up bench's clock runs only around each calibration, and its late calibration is 40 us after
+  the ramp instead of 60 us; the column deck's slots hold their conversions at the slowest corner.
+- The model and power-up benches run their ngspice runs side by side only as far as the cores that signoff
+  grants them (OMP_NUM_THREADS, one under `signoff run`), and outside signoff on the process's CPU
+  affinity. The Makefile runs the two configurations side by side only with four cores or more; with fewer
+  they run one after the other on every core. No configuration sets `patience`.
+- The overload case keeps its own bench at every corner.
 
 ![drawn core](doc/core_layout.png)
 
@@ -206,7 +253,7 @@ The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector
 the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
 trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
 block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
-(run column8), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+(run column9), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
 calibration of 0.144, 0.157 and 0.136 K, and a residual offset after calibration of 0.32, 0.32 and 0.31 LSB
 sigma. The model's pedestal is 66, 84 and 53 LSB against 69, 85 and 56 from the column bench, which also
 holds the charge that the switches inject.

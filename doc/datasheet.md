@@ -104,14 +104,14 @@ comparator is a schematic and the other blocks are extracted.
 
 | Corner | Ramp | Threshold settling | First less late calibration | Raw count | Run |
 |---|---|---|---|---|---|
-| tt | 1 us | 10.50 us | 0 LSB | 69 | column8 |
-| tt | 100 us | 1.78 us | 0 LSB | 69 | column8 |
-| ss_cold | 1 us | 11.98 us | 0 LSB | 85 | column8 |
-| ss_cold | 100 us | 2.25 us | 0 LSB | 85 | column8 |
-| ff_hot | 1 us | 9.43 us | 0 LSB | 56 | column8 |
-| ff_hot | 100 us | 1.42 us | 0 LSB | 56 | column8 |
+| tt | 1 us | 10.49 us | 0 LSB | 69 | column9 |
+| tt | 100 us | 1.78 us | 0 LSB | 69 | column9 |
+| ss_cold | 1 us | 11.97 us | 0 LSB | 85 | column9 |
+| ss_cold | 100 us | 2.25 us | 0 LSB | 85 | column9 |
+| ff_hot | 1 us | 9.43 us | 0 LSB | 56 | column9 |
+| ff_hot | 100 us | 1.42 us | 0 LSB | 56 | column9 |
 
-The corner-worst settling, 11.98 us after a 1 us ramp at ss_cold, leaves 8 us of the wait in hand. In a
+The corner-worst settling, 11.97 us after a 1 us ramp at ss_cold, leaves 8 us of the wait in hand. In a
 scratch copy with the wait cut to 2 us, the first calibration after a 1 us ramp at tt read 65 against 69
 (2026-12-23), so the bench does catch an early calibration.
 
@@ -120,39 +120,41 @@ scratch copy with the wait cut to 2 us, the first calibration after a 1 us ramp 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, low). Minimum and maximum are taken over those three corners unless a condition is given. The
 source says whether a figure comes from the extracted layout of the drawn core, from the schematic, from the
-model or from the routed logic. Runs column8 and core4 are `signoff run` on signoff/column.toml and
-signoff/core.toml inside one `.ci/run` of 2026-12-23. In column8 the OTA, integrator, mirror and bias are
+model or from the routed logic. Runs column9 and core5 are `signoff run` on signoff/column.toml and
+signoff/core.toml inside one `.ci/run` of 2026-12-24, pinned to two cores. In column9 the OTA, integrator, mirror and bias are
 extracted, the comparator is a schematic, and the wires between the cells are estimates.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | resolution | | | 8 | | bits | | |
 | raw count | | 1 | | 511 | | | |
-| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 86 | 87 | 87 | LSB | column, transistors, core extracted | column8 |
-| 3.5 K step | ideal 182.9 | 182 | 182 | 182 | LSB | column, transistors, core extracted | column8 |
-| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 248 | 4 / 248 | | column, transistors, core extracted | column8 |
-| pedestal, raw count at 0 K | | 56 | 69 | 85 | LSB | column, transistors, core extracted | column8 |
-| INL over 0 to 4 K | 1 mK steps | 0.047 | 0.050 | 0.058 | LSB | model | column8 |
-| model against transistors, 2 K step | | 0 | 0 | 0 | LSB | model and transistors | column8 |
-| gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core4 |
-| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column8 |
-| offset before calibration, sigma | 30 samples, tt | | 0.180 | | K | offset, schematic comparator, core extracted | column8 |
-| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.144 | 0.157 | K | model | column8 |
-| residual offset after calibration, sigma | 1,000 model columns | 0.31 | 0.32 | 0.32 | LSB | model | column8 |
-| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.29 | | mK rms | noise | column8 |
-| headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.141 | | 0.287 | % | headroom, extracted | core4 |
-| OTA phase margin | three states, five corners | 61.5 | | 71.8 | deg | ota_loop, extracted | core4 |
-| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom deck in the model bench | column8 |
-| overload recovery, 2 K after an 8 K conversion | | 0 | 0 | 0 | LSB | overload, transistors | column8 |
-| bias start-up, supply at 90 % to 5 % of final | five corners, every block on the bias lines | 3.81 | 3.90 | 4.02 | us | startup, extracted | core4 |
-| threshold settling after a 1 us supply ramp | within 0.5 LSB | 9.4 | 10.5 | 12.0 | us | powerup, transistors | column8 |
-| first calibration less a late one | 20 us wait, 1 us and 100 us ramps | 0 | 0 | 0 | LSB | powerup, transistors | column8 |
-| analog power, whole conversions | bolometer current excluded | 56.8 | 87.9 | 145.3 | uW | column | column8 |
-| logic power | 20 MHz, back-to-back conversions, tt | | 28.3 | | uW | routed logic, simulated activity | column8 |
-| column power, analog and logic | tt | | 116.2 | | uW | column and flow | column8 |
-| logic setup slack | 20 MHz, slow and fast, 5 % derate, comp from the falling edge | 9.18 | | | ns | routed logic | column8 |
-| logic hold slack | slow and fast, 5 % derate | 0.261 | | | ns | routed logic | column8 |
-| drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core4 |
+| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 86 | 87 | 87 | LSB | column, transistors, core extracted | column9 |
+| 3.5 K step | ideal 182.9 | 182 | 182 | 183 | LSB | column, transistors, core extracted | column9 |
+| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 247 | 4 / 248 | | column, transistors, core extracted | column9 |
+| pedestal, raw count at 0 K | | 56 | 69 | 85 | LSB | column, transistors, core extracted | column9 |
+| raw count of the conversion near the first decision | set to end at 2 or 3 | 2 | 2 | 2 | | column, transistors, core extracted | column9 |
+| departure of out from a smooth ramp while integrating | comparator held | 37.4 | 40.5 | 46.7 | uV | column, transistors, core extracted | column9 |
+| INL over 0 to 4 K | 1 mK steps | 0.047 | 0.050 | 0.058 | LSB | model | column9 |
+| model against transistors, 2 K step | | 0 | 0 | 1 | LSB | model and transistors | column9 |
+| gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core5 |
+| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column9 |
+| offset before calibration, sigma | 30 samples, tt | | 0.180 | | K | offset, schematic comparator, core extracted | column9 |
+| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.144 | 0.157 | K | model | column9 |
+| residual offset after calibration, sigma | 1,000 model columns | 0.31 | 0.32 | 0.32 | LSB | model | column9 |
+| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.29 | | mK rms | noise | column9 |
+| headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.141 | | 0.287 | % | headroom, extracted | core5 |
+| OTA phase margin | three states, five corners | 61.5 | | 71.8 | deg | ota_loop, extracted | core5 |
+| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom deck in the model bench | column9 |
+| overload recovery, 2 K after an 8 K conversion | | 0 | 0 | 0 | LSB | overload, transistors | column9 |
+| bias start-up, supply at 90 % to 5 % of final | five corners, every block on the bias lines | 3.81 | 3.90 | 4.02 | us | startup, extracted | core5 |
+| threshold settling after a 1 us supply ramp | within 0.5 LSB | 9.4 | 10.5 | 12.0 | us | powerup, transistors | column9 |
+| first calibration less a late one | 20 us wait, 1 us and 100 us ramps | 0 | 0 | 0 | LSB | powerup, transistors | column9 |
+| analog power, whole conversions | bolometer current excluded | 56.0 | 86.8 | 143.5 | uW | column | column9 |
+| logic power | 20 MHz, back-to-back conversions, tt | | 26.3 | | uW | routed logic, simulated activity | column9 |
+| column power, analog and logic | tt | | 113.1 | | uW | column and flow | column9 |
+| logic setup slack | 20 MHz, slow and fast, 5 % derate, comp from strobe's falling edge | 7.69 | | | ns | routed logic | column9 |
+| logic hold slack | slow and fast, 5 % derate | 0.134 | | | ns | routed logic | column9 |
+| drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core5 |
 
 The specification holds the 2 K step within 2 LSB of 87.1 at typical and the 3.5 K step within 4 LSB of 182.9
 at every corner, the gain mismatch to 0.8 %, the headroom charge error to 0.5 %, the noise to 8 mK, the INL to
