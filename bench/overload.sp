@@ -3,6 +3,7 @@ whole column, a 2 K conversion, an over-range 8 K conversion, then 2 K again, lo
 .include $ROOT/design/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU: the sparse solver that suits this deck's 1,800 equations; same codes, less time (README, CI time)
 .option klu
 
 .param tclk=50n
@@ -72,6 +73,8 @@ xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* trap in place of the header's gear: the same codes and counts at every corner for about three quarters
+* of the time (README, CI time)
 option method=trap
 tran 5n 53.6u
 set wr_singlescale

@@ -5,6 +5,7 @@ power-up of the whole column from a supply ramp, a calibration conversion after 
 
 * ramp is set for each case by the bench's command
 .param ramp=1u
+* KLU: the sparse solver that suits this deck's 1,800 equations; same codes, less time (README, CI time)
 .option klu
 
 .param tclk=50n wait=20u late=40u
@@ -81,6 +82,8 @@ xstrobe strobe_logic 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* trap in place of the header's gear: the same codes and counts at every corner for about three quarters
+* of the time (README, CI time)
 option method=trap
 tran 5n $&tstop
 set wr_singlescale

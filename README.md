@@ -70,7 +70,8 @@ extracted. Both end SIGNOFF PASS, and signoff/pending is empty.
 The same run gives these codes, with power over whole conversions. The calibration conversion and the one
 near the first decision give raw counts; the others are calibrated. Before the comparator was strobed, run
 column8 read the same codes within 1 LSB (0.5 K at ss_cold 32, 2 K at ff_hot 118, 4 K at tt 248) and an
-analog power of 87.9, 56.8 and 145.3 uW; the latch now idles outside de-integration.
+analog power of 87.9, 56.8 and 145.3 uW; the latch now idles outside de-integration. The pedestal did not
+move (69, 85 and 56 in both runs), so the calibration has nothing new to remove.
 
 | Corner | Calibration | Near first decision | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
 |---|---|---|---|---|---|---|---|---|
@@ -116,7 +117,8 @@ A machine of this project, and so its CI, may have only two cores, and a CI run 
 not land. `.ci/run` prints its wall time and its core-minutes (the user and system time of every process it
 waited for, from bash's `times`) as its last line. The run that gave column9 and core5, `taskset -c 0,1 bash
 .ci/run` on a clean clone of c445dc5 with an empty HOME and ../shared beside it, took 64.7 minutes (3,884 s) and printed
-123.0 core-minutes; both configurations ended SIGNOFF PASS. Before the changes below, the same command on a
+123.0 core-minutes; both configurations ended SIGNOFF PASS. The commits after c445dc5 change only
+documents, plots and comments in the decks. Before the changes below, the same command on a
 clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed, because the column deck at ss_cold
 ran past signoff's 30-minute time-out while it shared two cores with up to seven other ngspice runs.
 
