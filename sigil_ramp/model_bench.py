@@ -17,7 +17,6 @@ HEADROOM_KELVIN = 4.88
 HEADROOM_COLUMNS = ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"]
 
 
-
 # ota, capacitor and headroom term
 
 def front_end(output, table):

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from . import waveform
+from . import model, waveform
 
 CONVERSIONS = ("calibration", "first", "0p5k", "2k", "3k5", "0k", "4k")
 BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
@@ -12,7 +12,6 @@ BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 RECORD_COLUMNS = ["time", "v(vdd)", "v(start)", "v(valid)", "v(overflow)"] + BITS
 # the code register and valid change on the same edge, so the bits are read a little later
 SETTLE_SECONDS = 10e-9
-CLOCK_SECONDS = 50e-9
 # integration clocks left out of the kickback fit at each end, where the switches move
 EDGE_CLOCKS = 2
 
@@ -52,20 +51,26 @@ def power_uw(table, first_start, last_end, current):
     return 1e6 * energy / (time[window][-1] - time[window][0])
 
 
-def deintegration_counts(table, results):
-    """Raw count of each conversion, as the number of clocks that deintegrate is high."""
+def pulses(table, column, results, name):
+    """Rise and fall of the single pulse of a control line inside each conversion."""
     time = table["time"]
     half = table["v(vdd)"].max() / 2
-    rises = waveform.crossings(time, table["v(deintegrate)"], half, +1)
-    falls = waveform.crossings(time, table["v(deintegrate)"], half, -1)
-    counts = []
+    rises = waveform.crossings(time, table[column], half, +1)
+    falls = waveform.crossings(time, table[column], half, -1)
+    edges = []
     for index, conversion in enumerate(results):
         rise = rises[(rises > conversion.start) & (rises < conversion.end)]
         fall = falls[(falls > conversion.start) & (falls < conversion.end)]
         if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
-            raise waveform.WaveformError(f"conversion {index + 1} has no single de-integration pulse")
-        counts.append(int(round((fall[0] - rise[0]) / CLOCK_SECONDS)))
-    return counts
+            raise waveform.WaveformError(f"conversion {index + 1} has no single {name} pulse")
+        edges.append((rise[0], fall[0]))
+    return edges
+
+
+def deintegration_counts(table, results):
+    """Raw count of each conversion, as the number of clocks that deintegrate is high."""
+    return [int(round((fall - rise) / model.CLOCK_SECONDS))
+            for rise, fall in pulses(table, "v(deintegrate)", results, "de-integration")]
 
 
 def kickback_uv(table, results):
@@ -75,16 +80,10 @@ def kickback_uv(table, results):
     disturbance from the clocked circuits.
     """
     time = table["time"]
-    half = table["v(vdd)"].max() / 2
-    rises = waveform.crossings(time, table["v(integrate)"], half, +1)
-    falls = waveform.crossings(time, table["v(integrate)"], half, -1)
+    edge = EDGE_CLOCKS * model.CLOCK_SECONDS
     worst = 0.0
-    for index, conversion in enumerate(results):
-        rise = rises[(rises > conversion.start) & (rises < conversion.end)]
-        fall = falls[(falls > conversion.start) & (falls < conversion.end)]
-        if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
-            raise waveform.WaveformError(f"conversion {index + 1} has no single integration pulse")
-        window = (time > rise[0] + EDGE_CLOCKS * CLOCK_SECONDS) & (time < fall[0] - EDGE_CLOCKS * CLOCK_SECONDS)
+    for index, (rise, fall) in enumerate(pulses(table, "v(integrate)", results, "integration")):
+        window = (time > rise + edge) & (time < fall - edge)
         if window.sum() < 10:
             raise waveform.WaveformError(f"conversion {index + 1}: {window.sum()} samples while integrating")
         seconds = time[window] - time[window][0]
