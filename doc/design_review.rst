@@ -308,7 +308,8 @@ what will cover it.
        cores signoff grants; configurations one after the other below four cores; `.ci/run` printing its
        core-minutes.
      - `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in the README's CI table.
-     - fixed; 64.7 minutes and 123.0 core-minutes on two cores, both configurations SIGNOFF PASS (runs column9 and core5)
+     - fixed; 64.7 minutes and 123.0 core-minutes on two cores, both configurations SIGNOFF PASS (runs column9 and
+       core5); 62.5 minutes and 118.8 core-minutes, same figures (runs column10 and core6)
    * - RV3-2
      - The strobe saves only where the latch is now idle (de-integration is 1,010 of the column deck's 1,470
        clocks at tt), so the named levers alone bring 270 core-minutes to about 195, and the modes and the

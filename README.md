@@ -32,7 +32,8 @@ The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run
 (capacitance only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such
 runs "on the schematic" because one block of the bench is not drawn. The drawn core's rows come from
 `signoff run signoff/core.toml` in the same `.ci/run` (run core5), every block of those benches drawn and
-extracted. Both end SIGNOFF PASS, and signoff/pending is empty.
+extracted. Both end SIGNOFF PASS, and signoff/pending is empty. A second `.ci/run`, pinned to two cores on a
+clean clone of cc39298 (runs column10 and core6, 2026-12-24), gave every figure of both reports unchanged.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
@@ -94,7 +95,7 @@ stands 0.01 % over its budget while the row holds. The headroom bench no longer 
 the row does not apply.
 
 In de-integration the OTA loop's phase comes within 14.1 to 18.3 deg of -180 deg below its crossover (at tt near
-0.09 MHz, where a scratch rerun of ota_loop read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
+0.09 MHz, where a scratch rerun of ota_loop of 2026-12-23, not kept, read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
 while integrating (ota_loop, phase_clearance_*_deg, five corners, core5). The overload bench shows that an over-range conversion
 that runs to the 511 count does not disturb the next: its 2 K code equals the one before it at every corner
 (122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column9).
@@ -117,19 +118,21 @@ A machine of this project, and so its CI, may have only two cores, and a CI run 
 not land. `.ci/run` prints its wall time and its core-minutes (the user and system time of every process it
 waited for, from bash's `times`) as its last line. The run that gave column9 and core5, `taskset -c 0,1 bash
 .ci/run` on a clean clone of c445dc5 with an empty HOME and ../shared beside it, took 64.7 minutes (3,884 s) and printed
-123.0 core-minutes; both configurations ended SIGNOFF PASS. The commits after c445dc5 change only
-documents, plots and comments in the decks. Before the changes below, the same command on a
+123.0 core-minutes; both configurations ended SIGNOFF PASS. The same command on a clean clone of cc39298,
+whose changes since c445dc5 are documents, plots, comments in the decks and a shorter reader of the control
+pulses, took 62.5 minutes (3,748 s) and printed 118.8 core-minutes (runs column10 and core6), with every
+figure as in column9 and core5, both SIGNOFF PASS. Before the changes below, the same command on a
 clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed, because the column deck at ss_cold
 ran past signoff's 30-minute time-out while it shared two cores with up to seven other ngspice runs.
 
-| Part | Time |
-|---|---|
-| build (venv, d_cosim library, layout) and pytest | 50 s |
-| column.toml, spec group | 3,312 s |
-| column.toml, faults group | 262 s |
-| column.toml in all | 3,575 s |
-| core.toml in all, after column.toml | 259 s |
-| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes |
+| Part | column9, core5 | column10, core6 |
+|---|---|---|
+| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s |
+| column.toml, spec group | 3,312 s | 3,237 s |
+| column.toml, faults group | 262 s | 236 s |
+| column.toml in all | 3,575 s | 3,475 s |
+| core.toml in all, after column.toml | 259 s | 228 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes |
 
 Each bench alone at tt, `signoff sim signoff/column.toml BENCH --corner tt -j 1 --out build/cost-BENCH`
 under `/usr/bin/time` (user plus system), with up to eight simulations at once on an eight-core machine
@@ -155,22 +158,25 @@ beside two other simulations, so the two columns compare only roughly.
 Where the time went, and what changed:
 
 - The comparator is clocked only while de-integrating (the strobe, under Blocks). In a 19.5 us scratch
-  stretch of the column deck at tt (the calibration, the near-first-decision conversion and 0.5 K, gear) the
+  stretch of the column deck at tt (the calibration, the near-first-decision conversion and 0.5 K, gear;
+  scratch runs of 2026-12-23, not kept) the
   latch clocked on every cycle took 233.9 core-seconds against 181.6 strobed, with the same counts (69, 2 and
   96), and the largest departure of out from a smooth ramp while integrating fell from 2,671 uV to 10.5 uV.
 - KLU (`.option klu`) in the four whole-column transient decks (column, overload, powerup, the model's
   conversions); the .noise decks keep the default solver.
 - Trap integration in the same four decks. Gear and trap gave the same codes and counts at
   tt, ss_cold and ff_hot in the column, overload, power-up and conversions decks, the power to 0.03 % and the
-  threshold settling to 6 ns (scratch pairs of 2026-12-23 and 2026-12-24); trap took about three quarters of
-  the core time (the column deck 592, 606 and 570 core-seconds against 773, 872 and 797 with gear).
+  threshold settling to 6 ns (scratch pairs of 2026-12-23, not kept, and of 2026-12-24 in build/trap-conv-*,
+  build/trap-powerup-ff_hot and their gear twins); trap took about three quarters of the core time (the column
+  deck 592, 606 and 570 core-seconds against 773, 872 and 797 with gear, scratch runs of 2026-12-23 at tt,
+  ss_cold and ff_hot, not kept).
 - The offset bench bisects the comparator's threshold on the second decision after each operating point in
   100 ns runs instead of the third in 180 ns runs. One slow ramp a sample, read like the model bench's trip
   level, needed the same 0.2 ns steps and cost twice the old bisection; doc/offset_methods.md records the
   methods, their agreement on the same seeds and their cost.
 - The threshold fault reruns the pedestal bench (three block runs) instead of the whole model bench.
 - The model bench's mismatch comparators sweep 30 to 130 mV above vcm instead of 0.7 to 1.1 V, on the same
-  grid, reading the same balance (to the microvolt on ten seeds in a scratch run) for a third of the cost.
+  grid, reading the same balance (to the microvolt on ten seeds at tt, scratch bench build/cr-tt of 2026-12-24, not kept) for a third of the cost.
   One deck holding all 30 mismatch columns cost more than 30 runs (doc/failures/model-mismatch-runs.md).
 - The power-up bench's clock runs only around each calibration, and its late calibration is 40 us after
   the ramp instead of 60 us; the column deck's slots hold their conversions at the slowest corner.
