@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv column test pytest signoff clean crossings layout layout-picture flow model-records datasheet
+.PHONY: all venv column test pytest signoff clean crossings corners layout layout-picture flow model-records datasheet
 
 all: venv logic layout
 
@@ -75,6 +75,10 @@ layout-picture: layout
 
 crossings: all
 	python3 -m sigil_ramp.crossings --out build/crossings -j 4
+
+# rows beyond the specification at the slow and fast corners, recorded in the README
+corners: all
+	signoff run bench/corners/corners.toml -j $(JOBS)
 
 flow: all
 	python3 flow/run.py

@@ -1,4 +1,4 @@
-headroom, 1.2 uA integrated for 32 clocks then reset, with the ota gain against output level
+headroom, the pair current of a detector temperature integrated for a set number of clocks then reset, with the ota gain against output level
 .include $ROOT/design/bias.spice
 .include $ROOT/design/ota.spice
 .include $ROOT/design/integrator.spice
@@ -7,6 +7,10 @@ headroom, 1.2 uA integrated for 32 clocks then reset, with the ota gain against 
 
 .param tclk=50n
 .param gain_level_mv=700
+.param integrate_clocks=32
+.param detector_kelvin=4.88
+.csparam detector_ohms={50k * (1 - 0.03 * detector_kelvin)}
+.csparam stop_time={(integrate_clocks + 17) * tclk}
 
 * supplies
 * vdd_logic feeds the control buffers, so they stay out of the column's supply
@@ -25,8 +29,8 @@ vreference reference_source 0 0.55
 rreference reference_source reference_bias 10
 creference reference_bias 0 1n
 
-* bolometer pair at 4.88 K, 1.2 uA net, and the column line
-rbolometer detector_bias in {50k * (1 - 0.03 * 4.88)}
+* bolometer pair, 1.2 uA net at 4.88 K and 1.9 uA at 7.12 K, and the column line
+rbolometer detector_bias in {50k * (1 - 0.03 * detector_kelvin)}
 rskim in reference_bias 50k
 cline in 0 2p
 
@@ -35,9 +39,11 @@ iref vdd iref 1u
 rref iref 0 1g
 vdeintegrate deintegrate 0 0
 
-* 8 clocks reset, 32 clocks integrate, 8 clocks reset, through the logic's output buffers
-vreset_pulse reset_pulse 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+1n} 0 {40*tclk} 0 {40*tclk+1n} {vdd} {48*tclk} {vdd} {48*tclk+1n} 0)
-vintegrate_pulse integrate_pulse 0 pwl(0 0 {8*tclk} 0 {8*tclk+1n} {vdd} {40*tclk} {vdd} {40*tclk+1n} 0)
+* 8 clocks reset, integrate_clocks integrate, 8 clocks reset, through the logic's output buffers
+vreset_pulse reset_pulse 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+1n} 0 {(8+integrate_clocks)*tclk} 0 {(8+integrate_clocks)*tclk+1n} {vdd}
++ {(16+integrate_clocks)*tclk} {vdd} {(16+integrate_clocks)*tclk+1n} 0)
+vintegrate_pulse integrate_pulse 0 pwl(0 0 {8*tclk} 0 {8*tclk+1n} {vdd} {(8+integrate_clocks)*tclk} {vdd}
++ {(8+integrate_clocks)*tclk+1n} 0)
 xbuffer_reset reset_pulse 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xbuffer_integrate integrate_pulse 0 0 vdd_logic vdd_logic integrate sky130_fd_sc_hd__buf_2
 
@@ -98,11 +104,11 @@ set capacitor_plot = $curplot
 let capacitance_pf = capacitance*1e12
 echo "cbench_pf = $&capacitance_pf"
 
-* 8 clocks reset, 32 clocks integrate, 8 clocks reset
+* 8 clocks reset, integrate_clocks integrate, 8 clocks reset
 save out sum in integrate reset detector_bias reference_bias
-tran 0.1n 2.45u
+tran 0.1n $&stop_time
 * pair current at the junction, which the ota holds in reset and while integrating
-let ipair = (v(detector_bias) - v(in))/(50k*(1 - 0.03*4.88)) - (v(in) - v(reference_bias))/50k
+let ipair = (v(detector_bias) - v(in))/detector_ohms - (v(in) - v(reference_bias))/50k
 let cbench = 0*time + {$capacitor_plot}.capacitance
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,8 @@ module activity_bench;
   reg        start = 1'b0;
   reg        comp = 1'b0;
   reg        cal = 1'b0;
-  wire       reset, integrate, deintegrate, strobe, valid, overflow;
+  reg  [1:0] mode = 2'b00;
+  wire       reset, integrate, deintegrate, strobe, valid, overflow, mode_stale;
   wire [7:0] code;
 
   integer trip_count = CalibrationCount;
@@ -33,13 +34,15 @@ module activity_bench;
       .start(start),
       .comp(comp),
       .cal(cal),
+      .mode(mode),
       .reset(reset),
       .integrate(integrate),
       .deintegrate(deintegrate),
       .strobe(strobe),
       .code(code),
       .valid(valid),
-      .overflow(overflow)
+      .overflow(overflow),
+      .mode_stale(mode_stale)
   );
 
   // 20 MHz
@@ -93,6 +96,7 @@ module activity_bench;
     check("strobe pulses", strobe_pulses, count);
     check("code", code, code_expected);
     check("overflow", overflow, 0);
+    check("mode_stale", mode_stale, 0);
     check("reset", reset, 1);
     check("integrate", integrate, 0);
     check("deintegrate", deintegrate, 0);

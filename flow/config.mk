@@ -26,7 +26,7 @@ export PLACE_DENSITY = 0.50
 
 # clock tree
 # With the whole buffer list the tree builder chose clkbuf_16 throughout and
-# drew more than the registers. The two smallest buffers drive the 36
+# drew more than the registers. The two smallest buffers drive the 41
 # registers and three clock gates at 20 MHz within the slew and load limits.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
 

@@ -15,9 +15,9 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # drivers and loads
-set inputs [get_ports {rst_n start cal}]
+set inputs [get_ports {rst_n start cal mode[*]}]
 set decision [get_ports comp]
-set outputs [get_ports {reset integrate deintegrate valid overflow code[*]}]
+set outputs [get_ports {reset integrate deintegrate valid overflow mode_stale code[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $decision
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]

@@ -1,14 +1,15 @@
 // vlnggen reorders named ports, so d_cosim sees two vectors:
-//   in_vector[4:0]   = {cal, comp, start, rst_n, clk}
-//   out_vector[13:0] = {reset, integrate, deintegrate, strobe, valid, overflow, code[7:0]}
+//   in_vector[6:0]   = {mode[1:0], cal, comp, start, rst_n, clk}
+//   out_vector[14:0] = {mode_stale, reset, integrate, deintegrate, strobe, valid, overflow, code[7:0]}
 // A d_cosim node list is most significant bit first, for example
-//   [cal comp start rst_n clk] [reset integrate deintegrate strobe valid overflow code7 ... code0]
+//   [mode1 mode0 cal comp start rst_n clk]
+//   [mode_stale reset integrate deintegrate strobe valid overflow code7 ... code0]
 module control_cosim (
-    input  logic [4:0]  in_vector,
-    output logic [13:0] out_vector
+    input  logic [6:0]  in_vector,
+    output logic [14:0] out_vector
 );
 
-  logic       reset, integrate, deintegrate, strobe, valid, overflow;
+  logic       reset, integrate, deintegrate, strobe, valid, overflow, mode_stale;
   logic [7:0] code;
 
   control core (
@@ -17,15 +18,17 @@ module control_cosim (
       .start      (in_vector[2]),
       .comp       (in_vector[3]),
       .cal        (in_vector[4]),
+      .mode       (in_vector[6:5]),
       .reset      (reset),
       .integrate  (integrate),
       .deintegrate(deintegrate),
       .strobe     (strobe),
       .code       (code),
       .valid      (valid),
-      .overflow   (overflow)
+      .overflow   (overflow),
+      .mode_stale (mode_stale)
   );
 
-  assign out_vector = {reset, integrate, deintegrate, strobe, valid, overflow, code};
+  assign out_vector = {mode_stale, reset, integrate, deintegrate, strobe, valid, overflow, code};
 
 endmodule

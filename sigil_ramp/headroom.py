@@ -6,10 +6,11 @@ import re
 
 import numpy as np
 
-from . import waveform
+from . import model, waveform
 
 LSB_COULOMB = 6.25e-15
-INTEGRATION_SECONDS = 32 / 20e6
+# the integrate window may differ from whole clocks by its buffers' edges, never by this much
+CLOCK_TOLERANCE = 0.1
 # the held reset level is read this long before the first edge, clear of its switch glitch
 GUARD_SECONDS = 2e-9
 # output levels of the gain sweep in bench/headroom.sp, and the lowest that a conversion reaches
@@ -63,13 +64,23 @@ def phase_edges(table):
     return first_reset_end[-1], integrate_rise[0], integrate_fall[0], second_reset_end[0]
 
 
-Integration = collections.namedtuple("Integration", "rise fall held capacitance stored current reference")
+def integration_seconds(rise, fall):
+    """The integrate window rounded to whole clocks."""
+    clocks = (fall - rise) / model.CLOCK_SECONDS
+    whole = round(clocks)
+    if whole < 1 or abs(clocks - whole) > CLOCK_TOLERANCE:
+        raise waveform.WaveformError(f"integrate window of {clocks:.3f} clocks is not a whole number of clocks")
+    return whole * model.CLOCK_SECONDS
 
 
-def integration(table, seconds=INTEGRATION_SECONDS):
-    """Edges, capacitance, charge stored over the integrate phase and the reference charge of one record."""
+Integration = collections.namedtuple("Integration", "rise fall held seconds capacitance stored current reference")
+
+
+def integration(table):
+    """Edges, integration time, capacitance, charge stored over the integrate phase and the reference charge."""
     time = table["time"]
     reset_end, rise, fall, _ = phase_edges(table)
+    seconds = integration_seconds(rise, fall)
     held = min(reset_end, rise) - GUARD_SECONDS
     capacitance = waveform.at(time, table["cbench"], held)
     if capacitance <= 0:
@@ -80,13 +91,13 @@ def integration(table, seconds=INTEGRATION_SECONDS):
     reference = seconds * current
     if reference == 0:
         raise waveform.WaveformError("reference charge is zero")
-    return Integration(rise, fall, held, capacitance, stored, current, reference)
+    return Integration(rise, fall, held, seconds, capacitance, stored, current, reference)
 
 
-def charge_error(table, seconds=INTEGRATION_SECONDS):
+def charge_error(table):
     """Charge error in percent and reset residue in LSB from one reset, integrate, reset record."""
     time = table["time"]
-    record = integration(table, seconds)
+    record = integration(table)
     second_reset_end = phase_edges(table)[3]
     error_pct = 100 * abs(1 - record.stored / abs(record.reference))
     capacitor = table["v(out)"] - table["v(sum)"]
@@ -95,7 +106,7 @@ def charge_error(table, seconds=INTEGRATION_SECONDS):
     return error_pct, residue / LSB_COULOMB
 
 
-def error_terms(table, seconds=INTEGRATION_SECONDS):
+def error_terms(table):
     """Step and other terms of the charge error, in percent of the reference charge.
 
     The step term is the charge that the pair gives or withholds because the junction leaves its reset level
@@ -103,14 +114,14 @@ def error_terms(table, seconds=INTEGRATION_SECONDS):
     at the junction: switch edges, leakage, the junction's own step and the window.
     """
     time = table["time"]
-    record = integration(table, seconds)
+    record = integration(table)
     window = (time >= record.rise) & (time <= record.fall)
     if window.sum() < 2:
         raise waveform.WaveformError("no samples in the integrate phase")
     inside = np.concatenate(([record.rise], time[window], [record.fall]))
     junction = np.concatenate(([waveform.at(time, table["ipair"], record.rise)], table["ipair"][window],
                                [waveform.at(time, table["ipair"], record.fall)]))
-    delivered = np.trapezoid(junction, inside) + record.current * (seconds - (record.fall - record.rise))
+    delivered = np.trapezoid(junction, inside) + record.current * (record.seconds - (record.fall - record.rise))
     step_pct = 100 * abs(delivered - record.reference) / abs(record.reference)
     other_pct = 100 * abs(record.stored - abs(delivered)) / abs(record.reference)
     return step_pct, other_pct
@@ -128,8 +139,10 @@ def main():
         curve = gain_curve(handle.read())
     path = os.path.join(waveform.run_folder(), arguments.file)
     table = waveform.read(path, ["time", "v(out)", "v(sum)", "v(integrate)", "v(reset)", "ipair", "cbench"])
+    clocks = round(integration(table).seconds / model.CLOCK_SECONDS)
     error_pct, residue_lsb = charge_error(table)
     step_pct, other_pct = error_terms(table)
+    waveform.emit("integrate_clocks", clocks)
     waveform.emit("ota_gain_db_min", least_gain(curve))
     waveform.emit("charge_error_pct", error_pct)
     waveform.emit("step_term_pct", step_pct)

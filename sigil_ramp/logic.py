@@ -13,35 +13,58 @@ from . import model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLEAR_CLOCKS = 8
-# the first de-integration clock, counted in rising edges from the one that samples start
-DEINTEGRATE_CLOCK = CLEAR_CLOCKS + model.INTEGRATE_CLOCKS
+MODES = (0b00, 0b01, 0b10, 0b11)
 JOBS = 2
-SWEEP_KELVINS = np.linspace(0, 4, 9)
+# sweeps within each mode's span
+SWEEP_KELVINS = {
+    0b00: np.linspace(0, 4, 9),
+    0b01: np.linspace(0, 2, 9),
+    0b10: np.linspace(0, 7, 8),
+    0b11: np.linspace(0, 4, 5),
+}
 
 VECTORS = "vectors.txt"
 BENCH_SUMMARY = re.compile(r"bench: (\d+) vectors, (\d+) checks, (\d+) failures")
 RESET_SUMMARY = re.compile(r"reset test: (\d+) samples, (\d+) unknown output bits")
 
-Step = collections.namedtuple("Step", "operation count cal event phase offset")
-Vector = collections.namedtuple("Vector", "operation count cal event at finish code valid overflow")
+Step = collections.namedtuple("Step", "operation count cal mode event phase offset event_mode")
+Vector = collections.namedtuple(
+    "Vector", "operation count cal mode event event_mode at ramp finish code valid overflow stale")
 
 
 class LogicError(Exception):
     pass
 
 
+def deintegrate_clock(mode=model.DEFAULT_MODE):
+    """The first de-integration clock, counted in rising edges from the one that samples start."""
+    return CLEAR_CLOCKS + model.integrate_clocks(mode)
+
+
+DEINTEGRATE_CLOCK = deintegrate_clock()
+
+
 # stimulus
 
-def convert(count, cal=False, event="none", phase="clear", offset=0):
-    return Step("convert", int(count), bool(cal), event, phase, offset)
+def convert(count, cal=False, event="none", phase="clear", offset=0, mode=model.DEFAULT_MODE, event_mode=None):
+    """A conversion in a mode. A start or mode event drives event_mode onto the mode input from its clock on."""
+    event_mode = mode if event_mode is None else event_mode
+    return Step("convert", int(count), bool(cal), mode, event, phase, offset, event_mode)
 
 
-def idle_reset(clocks=2):
-    return Step("idle", 0, False, "reset", "idle", clocks)
+def idle_reset(clocks=2, mode=model.DEFAULT_MODE):
+    return Step("idle", 0, False, mode, "reset", "idle", clocks, mode)
 
 
-def sweep_counts():
-    return [int(count) for count in model.raw_count(SWEEP_KELVINS)]
+def sweep_counts(mode=model.DEFAULT_MODE):
+    return [int(count) for count in model.raw_count(SWEEP_KELVINS[mode], mode=mode)]
+
+
+def busy_phases(mode, deintegrate_offset):
+    """One clock at each end of every busy phase, and the done clock."""
+    clocks = model.integrate_clocks(mode)
+    return [("clear", 0), ("clear", CLEAR_CLOCKS - 1), ("integrate", 0), ("integrate", clocks - 1),
+            ("deintegrate", 0), ("deintegrate", deintegrate_offset), ("done", 0)]
 
 
 def plan():
@@ -75,19 +98,14 @@ def plan():
     steps += [convert(510, cal=True), convert(509), convert(511)]
     steps += [convert(511, cal=True), convert(510), convert(511)]
 
-    # start while busy, with cal inverted, in every busy phase
-    steps += [convert(80, cal=True)]
-    for cal in (False, True):
-        steps += [
-            convert(100, cal, "start", "clear", 0),
-            convert(100, cal, "start", "clear", CLEAR_CLOCKS - 1),
-            convert(100, cal, "start", "integrate", 0),
-            convert(100, cal, "start", "integrate", model.INTEGRATE_CLOCKS - 1),
-            convert(100, cal, "start", "deintegrate", 0),
-            convert(100, cal, "start", "deintegrate", 99),
-            convert(100, cal, "start", "done", 0),
-            convert(80, cal=True),
-        ]
+    # start while busy, with cal inverted, in every busy phase; in the 64-clock mode the busy start
+    # also drives the 16-clock mode
+    for mode, later in ((0b00, 0b00), (0b01, 0b10)):
+        steps += [convert(80, cal=True, mode=mode)]
+        for cal in (False, True):
+            for phase, offset in busy_phases(mode, 99):
+                steps += [convert(100, cal, "start", phase, offset, mode, later)]
+            steps += [convert(80, cal=True, mode=mode)]
 
     # cal changed after start
     for cal in (False, True):
@@ -105,44 +123,87 @@ def plan():
                           ("deintegrate", 0), ("deintegrate", 149), ("done", 0)):
         for cal in (False, True):
             steps += [convert(80, cal=True), convert(150, cal, "reset", phase, offset), convert(100)]
+
+    # power-up stored span is the 32-clock mode's
+    steps += [idle_reset()] + [convert(150, mode=mode) for mode in MODES]
+
+    # every mode calibrated at 0 K and swept over its span, ends of the count included
+    for mode in MODES:
+        counts = sweep_counts(mode)
+        steps += [convert(counts[0], cal=True, mode=mode)]
+        steps += [convert(count, mode=mode) for count in [1] + counts + [511]]
+
+    # calibrated in each mode, then converted in every mode, the stored mode last
+    for calibration in MODES:
+        steps += [convert(61, cal=True, mode=calibration)]
+        steps += [convert(150, mode=mode) for mode in MODES + (calibration,)]
+
+    # mode changes between conversions, with the input moved while idle
+    steps += [convert(61, cal=True, mode=0b10), idle_reset(mode=0b01)]
+    for mode in (0b01, 0b10, 0b01, 0b11, 0b00, 0b10, 0b10, 0b11):
+        steps += [convert(140, mode=mode)]
+    steps += [convert(61, cal=True, mode=0b01), convert(61, cal=True, mode=0b11), convert(140, mode=0b01)]
+
+    # mode moved while busy, which must wait for the next start
+    for mode, later in ((0b00, 0b01), (0b01, 0b10), (0b10, 0b01), (0b11, 0b10)):
+        steps += [convert(61, cal=True, mode=mode)]
+        for phase, offset in busy_phases(mode, 139):
+            steps += [convert(140, False, "mode", phase, offset, mode, later)]
+            steps += [convert(140, True, "mode", phase, offset, mode, later), convert(140, mode=mode)]
+
+    # reset in every phase of each mode; each calibration ahead of it is in a mode chosen so that a span
+    # left stored through the reset would change the next mode_stale
+    for mode in MODES:
+        calibration = mode if model.integrate_clocks(mode) != model.INTEGRATE_CLOCKS else 0b01
+        for phase, offset in busy_phases(mode, 149):
+            for cal in (False, True):
+                steps += [convert(80, cal=True, mode=calibration), convert(150, cal, "reset", phase, offset, mode),
+                          convert(100, mode=mode)]
+        steps += [convert(80, cal=True, mode=calibration), idle_reset(mode=mode), convert(100, mode=mode)]
     return steps
 
 
 # expected outputs
 
 def event_clock(step):
+    """Clock of a step's event, checked to fall inside its phase."""
     if step.phase == "idle":
         return step.offset
-    first = {
-        "clear": 0,
-        "integrate": CLEAR_CLOCKS,
-        "deintegrate": DEINTEGRATE_CLOCK,
-        "done": DEINTEGRATE_CLOCK + min(step.count, model.FULL_COUNT),
+    ramp = deintegrate_clock(step.mode)
+    finish = ramp + min(step.count, model.FULL_COUNT)
+    first, end = {
+        "clear": (0, CLEAR_CLOCKS),
+        "integrate": (CLEAR_CLOCKS, ramp),
+        "deintegrate": (ramp, finish),
+        "done": (finish, finish + 1),
     }[step.phase]
+    if not 0 <= step.offset < end - first:
+        raise LogicError(f"{step}: event outside its phase")
     return first + step.offset
 
 
 def predict(steps):
-    """Expected code, valid and overflow after each step, carrying the stored count across steps.
+    """Expected code, valid, overflow and mode_stale after each step, carrying S and its span across steps.
 
-    The bench starts from a power-up reset, so the stored count starts at its design value.
+    The bench starts from a power-up reset, so S and its span start at their design values.
     """
-    stored = model.DESIGN_STORED
-    code, valid, overflow = 0, 0, False
+    stored, stored_clocks = model.DESIGN_STORED, model.INTEGRATE_CLOCKS
+    code, valid, overflow, stale = 0, 0, False, False
     vectors = []
     for step in steps:
         if step.event == "reset":
-            stored = model.DESIGN_STORED
-            code, valid, overflow = 0, 0, False
+            stored, stored_clocks = model.DESIGN_STORED, model.INTEGRATE_CLOCKS
+            code, valid, overflow, stale = 0, 0, False, False
         elif step.operation == "convert":
-            code, overflow, stored = model.output(step.count, stored, step.cal)
+            code, overflow, stored, stored_clocks, stale = model.output(step.count, stored, step.cal, step.mode,
+                                                                        stored_clocks)
             valid = 1
-        finish = DEINTEGRATE_CLOCK + min(step.count, model.FULL_COUNT) if step.operation == "convert" else 0
-        at = event_clock(step)
-        if step.operation == "convert" and at > finish:
-            raise LogicError(f"{step}: event after the done clock")
-        vectors.append(Vector(step.operation, step.count, int(step.cal), step.event, at, finish,
-                              int(code), valid, int(overflow)))
+        ramp, finish = 0, 0
+        if step.operation == "convert":
+            ramp = deintegrate_clock(step.mode)
+            finish = ramp + min(step.count, model.FULL_COUNT)
+        vectors.append(Vector(step.operation, step.count, int(step.cal), step.mode, step.event, step.event_mode,
+                              event_clock(step), ramp, finish, int(code), valid, int(overflow), int(stale)))
     return vectors
 
 

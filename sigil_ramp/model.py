@@ -6,6 +6,9 @@ import numpy as np
 CLOCK_SECONDS = 50e-9
 INTEGRATE_CLOCKS = 32
 INTEGRATION_SECONDS = INTEGRATE_CLOCKS * CLOCK_SECONDS
+# integration clocks of each mode[1:0]; 11 is a second name of the 32-clock mode and shares its calibration
+MODE_CLOCKS = {0b00: 32, 0b01: 64, 0b10: 16, 0b11: 32}
+DEFAULT_MODE = 0b00
 FULL_COUNT = 511
 DESIGN_STORED = 65
 CODE_OFFSET = 4
@@ -67,8 +70,15 @@ def ota_gain(parameters, level):
     return np.interp(level, parameters.ota_levels, parameters.ota_gain)
 
 
-def integrate(kelvin, parameters, ota_offset=None, steps=64):
-    """Charge on the capacitor after 32 clocks.
+def integrate_clocks(mode):
+    """Integration clocks of a mode[1:0] value."""
+    if mode not in MODE_CLOCKS:
+        raise ValueError(f"mode {mode!r} is not a two-bit value")
+    return MODE_CLOCKS[mode]
+
+
+def integrate(kelvin, parameters, ota_offset=None, steps=64, clocks=INTEGRATE_CLOCKS):
+    """Charge on the capacitor after the given integration clocks.
 
     The ota holds the junction at vcm + offset + (reset level - out) / A(out), so the pair's current falls
     as the output ramps down. The headroom term is a loss in proportion to the charge.
@@ -76,7 +86,7 @@ def integrate(kelvin, parameters, ota_offset=None, steps=64):
     kelvin = np.asarray(kelvin, dtype=float)
     offset = parameters.ota_offset if ota_offset is None else ota_offset
     reset_level = VCM + offset
-    step = INTEGRATION_SECONDS / steps
+    step = clocks * CLOCK_SECONDS / steps
     charge = np.zeros(np.broadcast(kelvin, offset).shape)
 
     def current(charge):
@@ -132,9 +142,9 @@ def deintegrate(charge, parameters, ota_offset=None, threshold=None, mirror_rati
     return count
 
 
-def raw_count(kelvin, parameters=IDEAL, rng=None, **column):
-    """Raw count N of a conversion at a detector temperature rise in kelvin."""
-    charge = integrate(kelvin, parameters, ota_offset=column.get("ota_offset"))
+def raw_count(kelvin, parameters=IDEAL, rng=None, mode=DEFAULT_MODE, **column):
+    """Raw count N of a conversion at a detector temperature rise in kelvin, integrated in the given mode."""
+    charge = integrate(kelvin, parameters, ota_offset=column.get("ota_offset"), clocks=integrate_clocks(mode))
     return deintegrate(charge, parameters, rng=rng, **column)
 
 
@@ -150,6 +160,9 @@ def analog_count(kelvin, parameters=IDEAL, **column):
 
 # logic
 
+Output = collections.namedtuple("Output", "code overflow stored stored_clocks stale")
+
+
 def calibrated(count, stored):
     """Code clamp(N - S + 4, 0, 255) and whether it was clamped."""
     value = np.asarray(count) - np.asarray(stored) + CODE_OFFSET
@@ -157,18 +170,29 @@ def calibrated(count, stored):
     return code, (value < 0) | (value > CODE_MAX)
 
 
-def output(count, stored, calibrating):
+def output(count, stored, calibrating, mode=None, stored_clocks=INTEGRATE_CLOCKS):
     """Code, overflow and the stored count after a conversion ends with raw count N.
 
     A calibration outputs its raw count, limited to 255, and stores it. A count of 511 is a conversion
     that never tripped and is marked as overflow either way.
+
+    Given the mode sampled with start, the result is an Output that also carries the integration clocks
+    stored with S and mode_stale. A calibration stores its own clocks and clears mode_stale, and any other
+    conversion raises mode_stale when its clocks differ from the stored ones.
     """
     count, stored = int(count), int(stored)
     full = count >= FULL_COUNT
     if calibrating:
-        return min(count, CODE_MAX), bool(full or count > CODE_MAX), count
-    code, clamped = calibrated(count, stored)
-    return int(code), bool(full or clamped), stored
+        code, overflow, stored = min(count, CODE_MAX), bool(full or count > CODE_MAX), count
+    else:
+        value, clamped = calibrated(count, stored)
+        code, overflow = int(value), bool(full or clamped)
+    if mode is None:
+        return code, overflow, stored
+    clocks = integrate_clocks(mode)
+    if calibrating:
+        return Output(code, overflow, stored, clocks, False)
+    return Output(code, overflow, stored, stored_clocks, clocks != stored_clocks)
 
 
 # linearity

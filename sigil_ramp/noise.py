@@ -10,7 +10,10 @@ from .waveform import printed
 
 BOLTZMANN = 1.380649e-23
 CLOCK_SECONDS = 50e-9
-INTEGRATION_SECONDS = 32 * CLOCK_SECONDS
+INTEGRATE_CLOCKS = 32
+INTEGRATION_SECONDS = INTEGRATE_CLOCKS * CLOCK_SECONDS
+# integration clocks of the modes; the de-integration is the same in each, so the slope follows these
+MODE_CLOCKS = (16, 32, 64)
 CAPACITANCE = 5e-12
 LSB_COULOMB = 6.25e-15
 LSB_VOLTS = LSB_COULOMB / CAPACITANCE
@@ -48,12 +51,16 @@ def charge_rms(frequency, density, seconds):
     return math.sqrt(power)
 
 
-def coulombs_to_mk(coulombs):
-    return 1000 * coulombs / LSB_COULOMB / SLOPE_LSB_PER_K
+def slope_lsb_per_k(clocks=INTEGRATE_CLOCKS):
+    return SLOPE_LSB_PER_K * clocks / INTEGRATE_CLOCKS
 
 
-def volts_to_mk(volts):
-    return 1000 * volts / LSB_VOLTS / SLOPE_LSB_PER_K
+def coulombs_to_mk(coulombs, clocks=INTEGRATE_CLOCKS):
+    return 1000 * coulombs / LSB_COULOMB / slope_lsb_per_k(clocks)
+
+
+def volts_to_mk(volts, clocks=INTEGRATE_CLOCKS):
+    return 1000 * volts / LSB_VOLTS / slope_lsb_per_k(clocks)
 
 
 def ktc_mk(kelvin):
@@ -136,13 +143,25 @@ def worst_term(terms):
     return max(terms.values())
 
 
+def window_terms(frequency, table, clocks):
+    """Bolometer and front-end terms of a mode, integrated over its window and read at its slope."""
+    seconds = clocks * CLOCK_SECONDS
+    integration_mk = coulombs_to_mk(charge_rms(frequency, table["input"], seconds), clocks)
+    bolometer_mk = coulombs_to_mk(charge_rms(frequency, table["bolometers"], seconds), clocks)
+    return {"bolometer_mk": bolometer_mk, "ota_and_switches_mk": without(integration_mk, bolometer_mk)}
+
+
+def mode_noise(window, fixed, clocks):
+    """Noise of a mode from its window terms and the 32-clock terms that are fixed in LSB."""
+    scaled = {name: value * INTEGRATE_CLOCKS / clocks for name, value in fixed.items()}
+    return quadrature({**window, **scaled})
+
+
 def main():
     kelvin = die_kelvin()
 
     frequency, table = phase("integrate", ["input", "bolometers"])
-    integration_mk = coulombs_to_mk(charge_rms(frequency, table["input"], INTEGRATION_SECONDS))
-    bolometer_mk = coulombs_to_mk(charge_rms(frequency, table["bolometers"], INTEGRATION_SECONDS))
-    front_end_mk = without(integration_mk, bolometer_mk)
+    window = {clocks: window_terms(frequency, table, clocks) for clocks in MODE_CLOCKS}
 
     frequency, table = phase("deintegrate", ["mirror"])
     mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
@@ -160,15 +179,15 @@ def main():
     threshold_mk = volts_to_mk(1e-6 * threshold_uv)
     latch_mk = volts_to_mk(1e-6 * printed(output, "latch_noise_uv"))
 
-    terms = {
-        "bolometer_mk": bolometer_mk,
-        "ota_and_switches_mk": front_end_mk,
+    fixed = {
         "sampling_mk": sampling_mk,
         "comparator_mk": comparator_mk,
         "threshold_mk": threshold_mk,
         "mirror_mk": worst_term(mirror),
         "reset_ktc_mk": ktc_mk(kelvin),
     }
+    terms = {**window[INTEGRATE_CLOCKS], **fixed}
+    noise = {clocks: mode_noise(window[clocks], fixed, clocks) for clocks in MODE_CLOCKS}
     print("note: noise_mk is an estimate from .noise at the operating point of each phase, not a periodic noise analysis")
     print("note: the kit's res_high_po makes thermal noise only in ngspice, so the flicker noise of the threshold "
           "resistor and the preamplifier loads is missing from noise_mk")
@@ -178,6 +197,14 @@ def main():
     for name, value in terms.items():
         waveform.emit(name, value)
     waveform.emit("noise_mk", quadrature(terms))
+
+    # the other modes
+    for clocks in MODE_CLOCKS:
+        if clocks != INTEGRATE_CLOCKS:
+            waveform.emit(f"bolometer_{clocks}_mk", window[clocks]["bolometer_mk"])
+            waveform.emit(f"ota_and_switches_{clocks}_mk", window[clocks]["ota_and_switches_mk"])
+            waveform.emit(f"noise_{clocks}_mk", noise[clocks])
+    waveform.emit("noise_64_over_32", noise[64] / noise[INTEGRATE_CLOCKS])
 
 
 if __name__ == "__main__":

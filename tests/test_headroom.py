@@ -23,18 +23,23 @@ def pulse(time, intervals, edge=1e-9):
     return np.interp(time, [t for t, _ in points], [v for _, v in points])
 
 
-def record(deviation, offset, direction, residue_lsb=0.0):
-    """Reset to 0.4 us, integrate to 2.0 us, reset to 2.4 us; the swing is off by `deviation`."""
-    time = np.linspace(0, 2.5e-6, 2501)
+def record(deviation, offset, direction, residue_lsb=0.0, clocks=32, window=None):
+    """Reset to 0.4 us, integrate for `clocks` of 50 ns, reset for 0.4 us; the swing is off by `deviation`.
+
+    `window` draws the integrate control over another length than the charge was integrated for.
+    """
+    seconds = clocks * 50e-9
+    end = 0.4e-6 + (seconds if window is None else window)
+    time = np.linspace(0, end + 0.5e-6, int(round((end + 0.5e-6) / 1e-9)) + 1)
     vsum = np.full_like(time, 0.9 + offset)
-    charge = headroom.INTEGRATION_SECONDS * pair_current(0.9 + offset) * (1 + deviation)
+    charge = seconds * pair_current(0.9 + offset) * (1 + deviation)
     swing = direction * charge / CAP
-    share = np.clip((time - 0.4e-6) / 1.6e-6, 0, 1)
+    share = np.clip((time - 0.4e-6) / (end - 0.4e-6), 0, 1)
     capacitor = swing * share
-    after = time > 2.0e-6
-    capacitor[after] = swing + (residue_lsb * headroom.LSB_COULOMB / CAP - swing) * np.clip((time[after] - 2.0e-6) / 0.1e-6, 0, 1)
-    integrate = pulse(time, [(0.4e-6, 2.0e-6)])
-    reset = pulse(time, [(-1e-6, 0.4e-6), (2.0e-6, 2.4e-6)])
+    after = time > end
+    capacitor[after] = swing + (residue_lsb * headroom.LSB_COULOMB / CAP - swing) * np.clip((time[after] - end) / 0.1e-6, 0, 1)
+    integrate = pulse(time, [(0.4e-6, end)])
+    reset = pulse(time, [(-1e-6, 0.4e-6), (end, end + 0.4e-6)])
     return {
         "time": time, "v(out)": vsum + capacitor, "v(sum)": vsum, "v(integrate)": integrate, "v(reset)": reset,
         "ipair": pair_current(vsum), "cbench": np.full_like(time, CAP),
@@ -47,6 +52,26 @@ def record(deviation, offset, direction, residue_lsb=0.0):
 def test_short_or_over_reads_magnitude(deviation, offset, direction):
     error_pct, _ = headroom.charge_error(record(deviation, offset, direction))
     assert error_pct == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("clocks", [16, 32, 64])
+def test_integration_time_from_the_record(clocks):
+    table = record(0.003, 0.0, -1, clocks=clocks)
+    assert headroom.integration(table).seconds == pytest.approx(clocks * 50e-9, rel=1e-12)
+    error_pct, _ = headroom.charge_error(table)
+    assert error_pct == pytest.approx(0.3, abs=0.005)
+
+
+def test_window_sets_the_reference_charge():
+    # the charge of 16 clocks stored over a window drawn 32 clocks long is half the reference
+    error_pct, _ = headroom.charge_error(record(0.0, 0.0, -1, clocks=16, window=32 * 50e-9))
+    assert error_pct == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("window", [16.5 * 50e-9, 31.8 * 50e-9, 0.04 * 50e-9])
+def test_window_off_whole_clocks_fails(window):
+    with pytest.raises(headroom.waveform.WaveformError, match="whole number of clocks"):
+        headroom.charge_error(record(0.0, 0.0, -1, clocks=16, window=window))
 
 
 def test_wrong_capacitance_by_two_shows():

@@ -70,6 +70,61 @@ def test_reset_restores_design_stored_count():
     assert vectors[2].code == 100 - model.DESIGN_STORED + model.CODE_OFFSET
 
 
+def test_modes_set_the_first_deintegration_clock():
+    assert logic.DEINTEGRATE_CLOCK == logic.deintegrate_clock(0b00) == 40
+    assert [logic.deintegrate_clock(mode) for mode in (0b01, 0b10, 0b11)] == [72, 24, 40]
+    vector = last([logic.convert(100, mode=0b01)])
+    assert (vector.ramp, vector.finish) == (72, 172)
+
+
+def test_calibration_in_one_mode_marks_the_others_stale():
+    vectors = logic.predict([logic.convert(61, cal=True, mode=0b01)]
+                            + [logic.convert(150, mode=mode) for mode in logic.MODES])
+    assert [vector.stale for vector in vectors] == [0, 1, 0, 1, 1]
+    assert [vector.code for vector in vectors[1:]] == [93] * 4
+
+
+def test_both_names_of_the_32_clock_mode_share_one_calibration():
+    vectors = logic.predict([logic.convert(61, cal=True, mode=0b11), logic.convert(150, mode=0b00),
+                             logic.convert(150, mode=0b10), logic.convert(150, mode=0b11)])
+    assert [vector.stale for vector in vectors] == [0, 0, 1, 0]
+
+
+def test_reset_restores_the_32_clock_span():
+    vectors = logic.predict([
+        logic.convert(61, cal=True, mode=0b10),
+        logic.convert(150, mode=0b00),
+        logic.convert(150, False, "reset", "integrate", 15, mode=0b10),
+        logic.convert(150, mode=0b00),
+        logic.convert(150, mode=0b10),
+    ])
+    assert [vector.stale for vector in vectors] == [0, 1, 0, 0, 1]
+    assert vectors[2].at == logic.CLEAR_CLOCKS + 15
+
+
+def test_event_outside_its_phase_raises():
+    with pytest.raises(logic.LogicError):
+        logic.predict([logic.convert(100, False, "mode", "integrate", 16, mode=0b10, event_mode=0b01)])
+    with pytest.raises(logic.LogicError):
+        logic.predict([logic.convert(100, False, "reset", "deintegrate", 100)])
+
+
+def test_plan_covers_modes():
+    steps = logic.plan()
+    vectors = logic.predict(steps)
+    for mode in logic.MODES:
+        stale = {vector.stale for vector in vectors if vector.operation == "convert" and vector.mode == mode}
+        assert stale == {0, 1}
+        for event in ("mode", "reset"):
+            phases = {(step.phase, step.offset) for step in steps if step.mode == mode and step.event == event}
+            assert set(logic.busy_phases(mode, 139 if event == "mode" else 149)) <= phases
+    moved = [step for step in steps if step.event == "mode"]
+    assert all(model.integrate_clocks(step.event_mode) != model.integrate_clocks(step.mode) for step in moved)
+    assert any(step.cal for step in moved) and not all(step.cal for step in moved)
+    changes = {(first.mode, second.mode) for first, second in zip(steps, steps[1:])}
+    assert {(0b01, 0b10), (0b10, 0b01), (0b11, 0b00), (0b00, 0b10)} <= changes
+
+
 def test_plan_covers_edges():
     vectors = logic.predict(logic.plan())
     counts = {vector.count for vector in vectors if vector.operation == "convert"}
@@ -131,4 +186,9 @@ def test_bench_finds_clamp_off_by_one(tmp_path):
 
 def test_bench_finds_late_strobe_enable(tmp_path):
     root, run = patched_copy(tmp_path, "strobe_enable_late.patch")
+    assert logic.run_bench(root, run) > 0
+
+
+def test_bench_finds_mode_read_live(tmp_path):
+    root, run = patched_copy(tmp_path, "mode_read_live.patch")
     assert logic.run_bench(root, run) > 0

@@ -77,6 +77,25 @@ def test_output_register():
     assert model.output(300, 65, True) == (255, True, 300)
 
 
+def test_output_register_in_modes():
+    assert model.output(70, 70, False, 0b00) == (4, False, 70, 32, False)
+    assert model.output(70, 70, False, 0b11) == (4, False, 70, 32, False)
+    assert model.output(70, 70, False, 0b01) == (4, False, 70, 32, True)
+    assert model.output(300, 65, True, 0b01) == (255, True, 300, 64, False)
+    assert model.output(100, 61, False, 0b10, stored_clocks=16) == (43, False, 61, 16, False)
+    with pytest.raises(ValueError):
+        model.output(100, 61, False, 4)
+
+
+def test_raw_count_in_modes():
+    kelvin = np.array([0.0, 2.0, 4.0])
+    assert list(model.raw_count(kelvin, mode=0b11)) == list(model.raw_count(kelvin))
+    assert [int(model.raw_count(0.0, mode=mode)) for mode in (0b01, 0b10)] == [61, 61]
+    # the same current integrated twice as long, about twice the counts above the pedestal
+    fine = int(model.raw_count(2.0, mode=0b01)) - 61
+    assert abs(fine - 2 * (int(model.raw_count(2.0)) - 61)) <= 2
+
+
 def test_agreement_ignores_a_common_shift_and_catches_a_swap():
     assert model.agreement(87, 31, 118) == 0
     assert model.agreement(87, 36, 123) == 0

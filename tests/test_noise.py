@@ -104,3 +104,27 @@ def test_unset_or_unparsed_temperature_fails(monkeypatch, value):
         monkeypatch.setenv("SIGNOFF_TEMP", value)
     with pytest.raises(noise.waveform.WaveformError, match="SIGNOFF_TEMP"):
         noise.die_kelvin()
+
+
+@pytest.mark.parametrize("clocks, expected", [(16, 2.17 * np.sqrt(2)), (32, 2.17), (64, 2.17 / np.sqrt(2))])
+def test_bolometer_pair_per_mode(clocks, expected):
+    # white current: the charge grows as the root of the window and the slope as the window
+    density = np.full_like(FREQUENCY, np.sqrt(4 * noise.BOLTZMANN * 300 * 2 / 50e3))
+    terms = noise.window_terms(FREQUENCY, {"input": density, "bolometers": density}, clocks)
+    assert terms["bolometer_mk"] == pytest.approx(expected, abs=0.02)
+    assert terms["ota_and_switches_mk"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("clocks, lsb_mk", [(16, 37.2), (32, 18.6), (64, 9.30)])
+def test_one_lsb_per_mode(clocks, lsb_mk):
+    assert noise.volts_to_mk(1.25e-3, clocks) == pytest.approx(lsb_mk, rel=2e-3)
+    assert noise.coulombs_to_mk(noise.LSB_COULOMB, clocks) == pytest.approx(lsb_mk, rel=2e-3)
+
+
+def test_mode_noise_known_answer():
+    # window terms 3 and 4 mK, a fixed term of 12 mK at 32 clocks: 6 mK at 64 clocks, 24 mK at 16
+    window = {"bolometer_mk": 3.0, "ota_and_switches_mk": 4.0}
+    fixed = {"comparator_mk": 12.0}
+    assert noise.mode_noise(window, fixed, 32) == pytest.approx(13.0)
+    assert noise.mode_noise(window, fixed, 64) == pytest.approx(np.sqrt(61.0))
+    assert noise.mode_noise(window, fixed, 16) == pytest.approx(np.sqrt(601.0))

@@ -52,14 +52,17 @@ vstart start 0 pwl(0 0
 + {t1+10n} 0 {t1+11n} {vdd} {t1+70n} {vdd} {t1+71n} 0)
 
 * logic
+* the 32-clock mode
+vmode1 mode1 0 0
+vmode0 mode0 0 0
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model control d_cosim simulation="$ROOT/build/control_cosim.so"
-ainputs [cal comp start rst_n clk] [cal_d comp_d start_d rst_n_d clk_d] to_logic
-acontrol [cal_d comp_d start_d rst_n_d clk_d]
-+ [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
-aoutputs [reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [reset_logic integrate_logic deintegrate_logic strobe_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
+ainputs [mode1 mode0 cal comp start rst_n clk] [mode1_d mode0_d cal_d comp_d start_d rst_n_d clk_d] to_logic
+acontrol [mode1_d mode0_d cal_d comp_d start_d rst_n_d clk_d]
++ [mode_stale_d reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] control
+aoutputs [mode_stale_d reset_d integrate_d deintegrate_d strobe_d valid_d overflow_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [mode_stale reset_logic integrate_logic deintegrate_logic strobe_logic valid overflow code7 code6 code5 code4 code3 code2 code1 code0] from_logic
 
 * output buffers of the logic block
 xreset reset_logic 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2

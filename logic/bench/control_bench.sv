@@ -4,6 +4,7 @@ module control_bench;
   timeprecision 100ps;
 
   localparam int FullCount = 511;
+  localparam int ClearClocks = 8;
   localparam int ResetClocks = 2;
   localparam int SettleClocks = 3;
   localparam int ClockLimit = 200000;
@@ -13,7 +14,8 @@ module control_bench;
   logic       start = 1'b0;
   logic       comp = 1'b0;
   logic       cal = 1'b0;
-  logic       reset, integrate, deintegrate, strobe, valid, overflow;
+  logic [1:0] mode = 2'b00;
+  logic       reset, integrate, deintegrate, strobe, valid, overflow, mode_stale;
   logic [7:0] code;
 
   int trip_count = FullCount;
@@ -49,10 +51,19 @@ module control_bench;
     end
   endtask
 
-  task automatic check_outputs(int code_expected, int valid_expected, int overflow_expected);
+  task automatic check_outputs(int code_expected, int valid_expected, int overflow_expected,
+                               int stale_expected);
     check("code", int'(code), code_expected);
     check("valid", int'(valid), valid_expected);
     check("overflow", int'(overflow), overflow_expected);
+    check("mode_stale", int'(mode_stale), stale_expected);
+  endtask
+
+  // switch controls after each rising edge of a conversion that de-integrates from clock ramp
+  task automatic check_switches(int ramp, int finish);
+    check("reset", int'(reset), int'(clock < ClearClocks || clock > finish));
+    check("integrate", int'(integrate), int'(clock >= ClearClocks && clock < ramp));
+    check("deintegrate", int'(deintegrate), int'(clock >= ramp && clock < finish));
   endtask
 
   // strobe pulses
@@ -71,10 +82,11 @@ module control_bench;
   end
 
   // asynchronous reset in the low half of a clock
-  task automatic apply_reset(int code_expected, int valid_expected, int overflow_expected);
+  task automatic apply_reset(int code_expected, int valid_expected, int overflow_expected,
+                             int stale_expected);
     rst_n = 1'b0;
     #1;
-    check_outputs(code_expected, valid_expected, overflow_expected);
+    check_outputs(code_expected, valid_expected, overflow_expected, stale_expected);
     repeat (ResetClocks) begin
       @(posedge clk);
       clock++;
@@ -86,40 +98,44 @@ module control_bench;
       @(posedge clk);
       clock++;
       #1;
-      check_outputs(code_expected, valid_expected, overflow_expected);
+      check_outputs(code_expected, valid_expected, overflow_expected, stale_expected);
       check("reset", int'(reset), 1);
       check("integrate", int'(integrate), 0);
       check("deintegrate", int'(deintegrate), 0);
     end
   endtask
 
-  task automatic idle(string event_name, int at, int code_expected, int valid_expected,
-                      int overflow_expected);
+  task automatic idle(int mode_given, string event_name, int at, int code_expected, int valid_expected,
+                      int overflow_expected, int stale_expected);
     clock = 0;
     @(negedge clk);
     start = 1'b0;
+    mode = mode_given[1:0];
     repeat (at) begin
       @(posedge clk);
       clock++;
       @(negedge clk);
     end
-    if (event_name == "reset") apply_reset(code_expected, valid_expected, overflow_expected);
-    else check_outputs(code_expected, valid_expected, overflow_expected);
+    if (event_name == "reset") apply_reset(code_expected, valid_expected, overflow_expected, stale_expected);
+    else check_outputs(code_expected, valid_expected, overflow_expected, stale_expected);
   endtask
 
   // clock counts rising edges from the one that samples start
-  task automatic convert(int count, int calibrating, string event_name, int at, int finish,
-                         int code_expected, int valid_expected, int overflow_expected);
+  task automatic convert(int count, int calibrating, int mode_given, string event_name, int event_mode, int at,
+                         int ramp, int finish, int code_expected, int valid_expected, int overflow_expected,
+                         int stale_expected);
     logic [7:0] code_held;
-    logic       valid_held, overflow_held;
+    logic       valid_held, overflow_held, stale_held;
 
     @(negedge clk);
     start = 1'b1;
     cal = calibrating[0];
+    mode = mode_given[1:0];
     trip_count = count;
     code_held = code;
     valid_held = valid;
     overflow_held = overflow;
+    stale_held = mode_stale;
     @(posedge clk);
     clock = 0;
 
@@ -131,10 +147,12 @@ module control_bench;
           "start": begin
             start = 1'b1;
             cal = !calibrating[0];
+            mode = event_mode[1:0];
           end
           "cal": cal = !calibrating[0];
+          "mode": mode = event_mode[1:0];
           "reset": begin
-            apply_reset(code_expected, valid_expected, overflow_expected);
+            apply_reset(code_expected, valid_expected, overflow_expected, stale_expected);
             return;
           end
           default: ;
@@ -143,12 +161,14 @@ module control_bench;
       @(posedge clk);
       clock++;
       #1;
+      check_switches(ramp, finish);
       if (clock <= finish) begin
         check("code", int'(code), int'(code_held));
         check("overflow", int'(overflow), int'(overflow_held));
+        check("mode_stale", int'(mode_stale), int'(stale_held));
         check("valid", int'(valid), clock == finish ? 0 : int'(valid_held));
       end else begin
-        check_outputs(code_expected, valid_expected, overflow_expected);
+        check_outputs(code_expected, valid_expected, overflow_expected, stale_expected);
         return;
       end
     end
@@ -156,8 +176,8 @@ module control_bench;
 
   initial begin
     string path, line, operation, event_name;
-    int file, fields, count, calibrating, at, finish;
-    int code_expected, valid_expected, overflow_expected;
+    int file, fields, count, calibrating, mode_given, event_mode, at, ramp, finish;
+    int code_expected, valid_expected, overflow_expected, stale_expected;
 
     if (!$value$plusargs("vectors=%s", path)) begin
       $display("bench: no +vectors= file given");
@@ -176,18 +196,19 @@ module control_bench;
 
     while ($fgets(line, file) > 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
-      fields = $sscanf(line, "%s %d %d %s %d %d %d %d %d", operation, count, calibrating, event_name, at,
-                       finish, code_expected, valid_expected, overflow_expected);
+      fields = $sscanf(line, "%s %d %d %d %s %d %d %d %d %d %d %d %d", operation, count, calibrating,
+                       mode_given, event_name, event_mode, at, ramp, finish, code_expected, valid_expected,
+                       overflow_expected, stale_expected);
       vectors++;
-      if (fields != 9) begin
+      if (fields != 13) begin
         $display("bench: vector %0d unreadable", vectors);
         $finish;
       end
       if (operation == "convert")
-        convert(count, calibrating, event_name, at, finish, code_expected, valid_expected,
-                overflow_expected);
+        convert(count, calibrating, mode_given, event_name, event_mode, at, ramp, finish, code_expected,
+                valid_expected, overflow_expected, stale_expected);
       else if (operation == "idle")
-        idle(event_name, at, code_expected, valid_expected, overflow_expected);
+        idle(mode_given, event_name, at, code_expected, valid_expected, overflow_expected, stale_expected);
       else begin
         $display("bench: vector %0d has unknown operation %s", vectors, operation);
         $finish;

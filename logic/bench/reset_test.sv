@@ -5,14 +5,15 @@ module reset_test;
 
   localparam int ResetClocks = 4;
   localparam int IdleClocks = 5;
-  localparam int Bits = 14;
+  localparam int Bits = 15;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       start = 1'b0;
   logic       comp = 1'b0;
   logic       cal = 1'b0;
-  logic       reset, integrate, deintegrate, strobe, valid, overflow;
+  logic [1:0] mode = 2'b00;
+  logic       reset, integrate, deintegrate, strobe, valid, overflow, mode_stale;
   logic [7:0] code;
 
   logic [Bits-1:0] unknown = '0;
@@ -28,6 +29,7 @@ module reset_test;
       11: return "deintegrate";
       12: return "integrate";
       13: return "reset";
+      14: return "mode_stale";
       default: return $sformatf("code[%0d]", index);
     endcase
   endfunction
@@ -36,7 +38,7 @@ module reset_test;
   task automatic sample;
     logic [Bits-1:0] outputs;
 
-    outputs = {reset, integrate, deintegrate, strobe, valid, overflow, code};
+    outputs = {mode_stale, reset, integrate, deintegrate, strobe, valid, overflow, code};
     samples++;
     for (int index = 0; index < Bits; index++) begin
       if ($isunknown(outputs[index]) && !unknown[index]) begin

@@ -1,0 +1,64 @@
+import argparse
+import collections
+import os
+
+from . import model, readout, waveform
+
+Mode = collections.namedtuple("Mode", "clocks kelvins steps top")
+
+# conversions after the calibration, in kelvin, as stepped in bench/modes_fine.sp and bench/modes_wide.sp;
+# steps are taken from the 0.5 K code, top is the end of the mode's span
+MODES = {
+    "fine": Mode(64, (0, 0.5, 1, 2, 2.1), {"step_1k": 1, "step_2k": 2}, 2.1),
+    "wide": Mode(16, (0, 0.5, 3.5, 7, 7.1), {"step_3k5": 3.5, "step_7k": 7}, 7.1),
+}
+RECORD_COLUMNS = readout.RECORD_COLUMNS + ["v(mode_stale)", "v(integrate)", "v(deintegrate)"]
+
+
+def integration_clocks(table, results):
+    return [int(round((fall - rise) / model.CLOCK_SECONDS))
+            for rise, fall in readout.pulses(table, "v(integrate)", results, "integration")]
+
+
+def stale_flags(table, results):
+    half = table["v(vdd)"].max() / 2
+    return [int(waveform.at(table["time"], table["v(mode_stale)"], result.end + readout.SETTLE_SECONDS) > half)
+            for result in results]
+
+
+def figures(mode, results, clocks, stale):
+    """Steps, clamps and flags of a calibration followed by one conversion at each of the mode's kelvins."""
+    if len(results) != 1 + len(mode.kelvins):
+        raise waveform.WaveformError(f"{len(results)} conversions, expected {1 + len(mode.kelvins)}")
+    wrong = [(index + 1, count) for index, count in enumerate(clocks) if count != mode.clocks]
+    if wrong:
+        raise waveform.WaveformError(f"conversions integrate for other than {mode.clocks} clocks: {wrong}")
+    calibration = results[0]
+    code = dict(zip(mode.kelvins, (result.code for result in results[1:])))
+    ends = [results[1 + mode.kelvins.index(kelvin)] for kelvin in (0, mode.top)]
+    clipped = int(calibration.code <= 1 or calibration.overflow)
+    clipped += sum(1 for result in ends if result.code in (0, model.CODE_MAX) or result.overflow)
+    values = {"count_0k": calibration.code}
+    values.update({name: code[kelvin] - code[0.5] for name, kelvin in mode.steps.items()})
+    values.update({"code_0k": code[0], "code_top": code[mode.top], "clipped": clipped, "stale": sum(stale)})
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--file", default="modes.dat")
+    arguments = parser.parse_args()
+    mode = MODES[arguments.mode]
+    table = waveform.read(os.path.join(waveform.run_folder(), arguments.file), RECORD_COLUMNS)
+    results = readout.codes(table)
+    names = ["calibration"] + [f"{kelvin:g}k".replace(".", "p") for kelvin in mode.kelvins]
+    for name, result in zip(names, results):
+        print(f"conversion_{name} = {result.code}")
+        print(f"overflow_{name} = {int(result.overflow)}")
+    for name, value in figures(mode, results, integration_clocks(table, results), stale_flags(table, results)).items():
+        waveform.emit(name, value)
+
+
+if __name__ == "__main__":
+    waveform.main_guard(main)
