@@ -11,7 +11,9 @@ column was signed off, its netlists, benches, configurations and documents were 
 and start-up benches were run again, the column was simulated from a supply ramp, and changes were planted in a
 copy of the measurement code (RV2 rows). Once CI on two cores had run past its time limit, the plan's CI time,
 the comparator's strobe and the later work's budgets were read against measured costs (RV3 rows; RV3-3 and
-RV3-4 belong to the trim DAC and stay open there). Each finding
+RV3-4 belong to the trim DAC and stay open there). The plan's later work (the integration-time modes, the
+trim DAC and the array) was read for its cases in the same way (R4 rows); R4-2 and R4-3 are listed here with the
+modes, and the others belong to the trim and the array. Each finding
 is listed with its failing case, its severity, the fix and the run that covers it. A row marked open names
 what will cover it.
 
@@ -132,7 +134,7 @@ what will cover it.
      - Blocks headroom.
      - The bolometer current flows into the OTA's output through a dump gate during reset, so the output stage
        already sinks it when integration starts. The OTA senses the junction in reset too, the reset gate opens
-       at once and closes late, and the junction dummy is gone (doc/failures/integrator-*.md).
+       at once and closes late, and the junction dummy is gone (doc/failures/integrator-\*.md).
      - headroom at ss_cold, -40 C and 125 C, printing step_term_pct and other_terms_pct.
      - fixed: 0.141 % and 0.287 % extracted with the wire estimates (run core4), step 0.171 and 0.210 %, other
        0.030 and 0.077 %
@@ -334,3 +336,29 @@ what will cover it.
        first_decision holds it to 1 to 3 at every corner.
      - logic bench and the strobe_enable_late fault; column at tt, ss_cold and ff_hot.
      - fixed; first_count 2, 2 and 2 at tt, ss_cold and ff_hot, strobe_enable_late caught by logic_bench (run column9)
+   * - R4-2
+     - At 64 clocks the offset sigma doubles to about 19 LSB while the pedestal does not (56 at the low corner),
+       so a column 3 sigma low sticks at N = 1. A search that lands S near its design value must also absorb
+       the column offset and the pedestal's corner error, about 375 nA in all against the +-246 nA of six bits.
+     - Blocks the trim row at a corner; loses codes at 64 clocks.
+     - S is stored with the mode of its calibration and a conversion in another mode raises mode_stale, so the
+       64-clock mode always converts against a 64-clock S; the datasheet specifies the 64-clock mode with the
+       trim in use and a calibration after every mode change. The trim's range, step and current-only search
+       (seven bits and sign) belong to the trim DAC.
+     - The logic bench over every mode and the mode_read_live fault; modes_fine at tt in CI and at ss_cold and
+       ff_hot in `make corners`; the trim at every corner, later.
+     - open in part; 64-clock 2 K steps 173, 174 and 173 at tt, ss_cold and ff_hot, no clamp, no stale flag, no
+       mismatch (runs column11 and corners1); 0 of 652,070 logic checks failed and mode_read_live caught (run
+       column11); the trim is not built
+   * - R4-3
+     - In the 16-clock mode the terms fixed in time double (window 0.2 %, junction step 0.25 %), so the plan's
+       gain budget reaches 4.3 LSB on the 224.5 LSB step against 4, and the 7 K code needs 1.86 uA while
+       headroom is shown at 1.2 uA.
+     - Blocks a mode row.
+     - Tolerances in the same fraction of the step as the specification's rows (2.5 and 5 LSB on 224.5); the
+       edges and dump gate checked against the 0.8 us budget; a headroom case at 1.9 uA over 16 clocks.
+     - modes_wide at tt in CI and at ss_cold and ff_hot in `make corners`; the headroom bench at 1.9 uA for 16
+       clocks at ss_cold, -40 C and 125 C (project row headroom_wide, goals on its step and other terms).
+     - open in part; 7 K steps 224, 224 and 223 at tt, ss_cold and ff_hot (runs column11 and corners1);
+       headroom_wide 0.209 % and 0.347 %; other terms 0.079 % against 0.2 %; the junction step 0.268 % at 125 C
+       against 0.25 %, pending (run column11, doc/failures/wide-mode-junction-step.md)

@@ -5,7 +5,7 @@ import re
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import model, model_bench, waveform
+from . import model, model_bench, modes, waveform
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -52,6 +52,40 @@ def transfer(run, folder, label, parameters):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(figure, folder, "datasheet_transfer.png", label)
+
+
+def mode_points(run, bench, mode, corner):
+    codes = printed_figures(os.path.join(run, "spec", bench, corner, "post.log"))
+    return [(kelvin, codes[f"conversion_{kelvin:g}k".replace(".", "p")]) for kelvin in mode.kelvins]
+
+
+def mode_transfers(run, corners_run, folder, label):
+    """Ideal transfer of each integration time with the transistor conversions of the mode benches."""
+    kelvin = np.arange(0, 7.5001, 1e-3)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    benches = {64: "modes_fine", 16: "modes_wide"}
+    styles = {16: "tab:red", 32: "tab:blue", 64: "tab:green"}
+    markers = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
+    for clocks in (64, 32, 16):
+        ideal = np.minimum(model.ideal_code(kelvin) * clocks / model.INTEGRATE_CLOCKS + model.CODE_OFFSET, 255)
+        axis.plot(kelvin, ideal, color=styles[clocks], linewidth=0.8, label=f"ideal, {clocks} clocks")
+        for corner in CORNERS:
+            if clocks == model.INTEGRATE_CLOCKS:
+                codes = printed_figures(os.path.join(run, "spec", "column", corner, "post.log"))
+                points = [(KELVIN_POINTS[name], codes[f"conversion_{name}"]) for name in KELVIN_POINTS]
+            else:
+                mode = next(mode for mode in modes.MODES.values() if mode.clocks == clocks)
+                source = run if corner == "tt" else corners_run
+                points = mode_points(source, benches[clocks], mode, corner)
+            axis.plot(*zip(*points), markers[corner], color=styles[clocks], markersize=4, fillstyle="none",
+                      label=f"transistors, {corner}" if clocks == 64 else None)
+    axis.set_xlabel("detector temperature rise (K)")
+    axis.set_ylabel("code")
+    axis.set_xlim(0, 7.5)
+    axis.set_ylim(0, 256)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    save(figure, folder, "datasheet_modes.png", label)
 
 
 def linearity(folder, label, parameters):
@@ -105,6 +139,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/column", help="signoff run folder of column.toml")
     parser.add_argument("--label", required=True, help="run name printed on every plot")
+    parser.add_argument("--corners-run", default="build/signoff/corners",
+                        help="signoff run folder of bench/corners/corners.toml, for the modes at ss_cold and ff_hot")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     loaded = {corner: model_bench.load(os.path.join(arguments.run, "spec", "model", corner, "parameters.json"))
@@ -113,6 +149,7 @@ def main():
     transfer(arguments.run, arguments.out, arguments.label, parameters)
     linearity(arguments.out, arguments.label, parameters)
     noise(arguments.run, arguments.out, arguments.label)
+    mode_transfers(arguments.run, arguments.corners_run, arguments.out, arguments.label)
     fixed_pattern(arguments.out, arguments.label, parameters["tt"], loaded["tt"][1])
 
 

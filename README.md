@@ -14,7 +14,9 @@ comparator threshold about 75 mV above vcm, made from a copy of Iref in a poly r
 late count. A calibration conversion (cal high with start, shutter closed) outputs its raw count and stores it
 as S, so the column's own offset and pedestal cancel and 0 to 4 K reads 4 to 248. After reset S holds 65.
 The calibration conversion belongs to the power-up sequence, since an uncalibrated column reads its own
-offset and its corner's pedestal error as well.
+offset and its corner's pedestal error as well. A mode input sampled with start sets the integration to 32,
+64 or 16 clocks (spans of 0 to 4, 2.1 and 7.1 K); S belongs to the mode it was taken in, and a conversion in
+another mode raises mode_stale.
 
 ```
  detector 50k(1-0.03 dT) from 1.25 V --+
@@ -27,52 +29,65 @@ offset and its corner's pedestal error as well.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run column9, the one inside
-`.ci/run` pinned to two cores on a clean clone of c445dc5), with ota, integrator, mirror and bias extracted from their layout
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run column11, the one inside
+`.ci/run` pinned to two cores on a clean clone of cfd2a6e), with ota, integrator, mirror and bias extracted from their layout
 (capacitance only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such
 runs "on the schematic" because one block of the bench is not drawn. The drawn core's rows come from
-`signoff run signoff/core.toml` in the same `.ci/run` (run core5), every block of those benches drawn and
-extracted. Both end SIGNOFF PASS, and signoff/pending is empty. A second `.ci/run`, pinned to two cores on a
-clean clone of cc39298 (runs column10 and core6, 2026-12-24), gave every figure of both reports unchanged.
+`signoff run signoff/core.toml` in the same `.ci/run` (run core7), every block of those benches drawn and
+extracted. core.toml ends SIGNOFF PASS. column.toml ends SIGNOFF OPEN: every row passes and one goal,
+headroom_wide_step_pct, is missed and stands in signoff/pending (below). Every figure that column9 and core5
+gave before the integration-time modes is unchanged in column11 and core7, apart from the logic's (the flow's
+slack and power, the logic bench's checks).
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column9 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column9 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 182, 183, 182 | column, tt, ss_cold, ff_hot, column9 | met |
-| power | at most 180 uW | 86.8 uW (analog only) | column, tt, column9 | met |
-| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core5 | met |
-| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core5 | met |
-| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core5 | met |
-| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column9 | met |
-| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column9 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column9 | met |
-| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core5 | met, least in reset at ss 1.62 V -40 C low passives |
-| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core5 | met |
-| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column9 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column9 | met |
-| first_decision (project) | raw count 1 to 3 | 2, 2, 2 | column, a conversion set to end at 2 or 3, tt, ss_cold, ff_hot, column9 | met |
-| integration_kickback (project) | at most 125 uV | 40.5, 46.7, 37.4 uV | column, tt, ss_cold, ff_hot, column9 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column9 | met |
-| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column9 | met |
-| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column9 | met |
-| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column9 | met |
-| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column9 | met |
-| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column9 | met |
-| model_pedestal (project) | at least 44 LSB | 66 | pedestal, tt, column9 | met |
-| logic_bench | no failure | 0 of 98,290 checks | logic, Verilator, column9 | met |
-| logic_reset | no unknown output | 0 | logic, Icarus, column9 | met |
-| setup_slack | at least 0 ns | 7.69 ns (slow corner) | flow, slow and fast, 5 % derate, column9 | met |
-| hold_slack | at least 0 ns | 0.134 ns (fast corner) | flow, slow and fast, 5 % derate, column9 | met |
-| route_violations | none | 0 | flow, column9 | met |
-| logic_power (stretch) | none | 26.3 uW | flow, tt, simulated activity, column9 | printed |
-| column_power_uw (goal) | at most 180 uW | 113.1 uW | column and flow, tt, column9 | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column11 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column11 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 182, 183, 182 | column, tt, ss_cold, ff_hot, column11 | met |
+| power | at most 180 uW | 86.8 uW (analog only) | column, tt, column11 | met |
+| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core7 | met |
+| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core7 | met |
+| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core7 | met |
+| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column11 | met |
+| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column11 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column11 | met |
+| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core7 | met, least in reset at ss 1.62 V -40 C low passives |
+| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core7 | met |
+| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column11 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column11 | met |
+| first_decision (project) | raw count 1 to 3 | 2, 2, 2 | column, a conversion set to end at 2 or 3, tt, ss_cold, ff_hot, column11 | met |
+| integration_kickback (project) | at most 125 uV | 40.5, 46.7, 37.4 uV | column, tt, ss_cold, ff_hot, column11 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column11 | met |
+| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column11 | met |
+| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column11 | met |
+| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column11 | met |
+| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column11 | met |
+| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column11 | met |
+| model_pedestal (project) | at least 44 LSB | 66 | pedestal, tt, column11 | met |
+| fine_step_1k (project) | 54.3 to 58.3 LSB | 56 | modes_fine, tt, column11; 56, 56 at ss_cold, ff_hot, corners1 | met |
+| fine_step_2k (project) | 172.2 to 176.2 LSB | 173 | modes_fine, tt, column11; 174, 173 at ss_cold, ff_hot within 170.2 to 178.2, corners1 | met |
+| fine_clipped (project) | no clamped end | 0 | modes_fine, tt, column11; 0, 0 at ss_cold, ff_hot, corners1 | met |
+| wide_step_3k5 (project) | 89 to 94 LSB | 91 | modes_wide, tt, column11; 92, 91 at ss_cold, ff_hot, corners1 | met |
+| wide_step_7k (project) | 222 to 227 LSB | 224 | modes_wide, tt, column11; 224, 223 at ss_cold, ff_hot within 219.5 to 229.5, corners1 | met |
+| wide_clipped (project) | no clamped end | 0 | modes_wide, tt, column11; 0, 0 at ss_cold, ff_hot, corners1 | met |
+| headroom_wide (project) | at most 0.5 % | 0.209 % at -40 C, 0.347 % at 125 C | headroom extracted, 1.9 uA for 16 clocks, ss_cold, column11 | met |
+| headroom_wide_step_pct (goal) | at most 0.25 % | 0.235 % at -40 C, 0.268 % at 125 C | as headroom_wide, column11 | missed, pending |
+| headroom_wide_other_pct (goal) | at most 0.2 % | 0.026 % at -40 C, 0.079 % at 125 C | as headroom_wide, column11 | met |
+| noise_64_clock_ratio (goal) | at most 0.75 | 0.745 (4.69 mK against 6.29 mK) | noise, tt, column11 | met |
+| logic_bench | no failure | 0 of 652,070 checks | logic, Verilator, every mode, column11 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column11 | met |
+| setup_slack | at least 0 ns | 9.82 ns (slow corner) | flow, slow and fast, 5 % derate, column11 | met |
+| hold_slack | at least 0 ns | 0.147 ns (fast corner) | flow, slow and fast, 5 % derate, column11 | met |
+| route_violations | none | 0 | flow, column11 | met |
+| logic_power (stretch) | none | 26.7 uW | flow, tt, simulated activity, column11 | printed |
+| column_power_uw (goal) | at most 180 uW | 113.5 uW | column and flow, tt, column11 | met |
 
 The same run gives these codes, with power over whole conversions. The calibration conversion and the one
 near the first decision give raw counts; the others are calibrated. Before the comparator was strobed, run
 column8 read the same codes within 1 LSB (0.5 K at ss_cold 32, 2 K at ff_hot 118, 4 K at tt 248) and an
 analog power of 87.9, 56.8 and 145.3 uW; the latch now idles outside de-integration. The pedestal did not
-move (69, 85 and 56 in both runs), so the calibration has nothing new to remove.
+move (69, 85 and 56 in both runs), so the calibration has nothing new to remove. Run column11 gave every
+code and power of column9.
 
 | Corner | Calibration | Near first decision | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
 |---|---|---|---|---|---|---|---|---|
@@ -80,34 +95,60 @@ move (69, 85 and 56 in both runs), so the calibration has nothing new to remove.
 | ss_cold | 85 | 2 | 31 | 118 | 214 | 4 | 248 | 56.0 uW |
 | ff_hot | 56 | 2 | 31 | 117 | 213 | 4 | 247 | 143.5 uW |
 
+The mode benches calibrate at 0 K in their own mode and convert at 0 K, across the staircase and at the top
+of the span (tt from column11, ss_cold and ff_hot from corners1, `make corners` on the same design):
+
+| Mode | Corner | Calibration | 0 K | 0.5 K | 1 or 3.5 K | 2 or 7 K | 2.1 or 7.1 K | Steps from 0.5 K |
+|---|---|---|---|---|---|---|---|---|
+| 64 clocks | tt | 69 | 4 | 59 | 115 | 232 | 244 | 56, 173 |
+| 64 clocks | ss_cold | 86 | 4 | 58 | 114 | 232 | 244 | 56, 174 |
+| 64 clocks | ff_hot | 56 | 4 | 59 | 115 | 232 | 244 | 56, 173 |
+| 16 clocks | tt | 68 | 4 | 18 | 109 | 242 | 246 | 91, 224 |
+| 16 clocks | ss_cold | 85 | 4 | 17 | 109 | 241 | 245 | 92, 224 |
+| 16 clocks | ff_hot | 55 | 4 | 18 | 109 | 241 | 245 | 91, 223 |
+
+The ideal steps are 56.3 and 174.2 LSB at 64 clocks and 91.5 and 224.5 LSB at 16 clocks. No conversion of
+either bench raised mode_stale, and each integrated for its mode's clocks. The pedestal is the same in every
+mode within 1 LSB, as the de-integration is. These benches hold no mismatch. At 64 clocks the offset in LSB
+doubles while the pedestal does not, so a column about three sigma low would end its 64-clock calibration at
+the first decision; that mode is meant for trimmed columns (doc/datasheet.md).
+
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column9) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column11) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
 preamplifier's pole (2.83 mK), the comparator with its latch (1.27 mK, the latch alone 0.87 mK), the threshold
 source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK). The kit's
 res_high_po makes thermal noise only in ngspice, so the flicker noise of the threshold resistor and the
-preamplifier's loads is missing from the estimate; the goal above keeps 0.8 mK of the limit for it.
+preamplifier's loads is missing from the estimate; the goal above keeps 0.8 mK of the limit for it. Weighted
+for the other modes, the same runs give 9.63 mK at 16 clocks and 4.69 mK at 64 clocks, 0.745 of the 32-clock
+figure against the goal's 0.75: the OTA and switch term falls only from 4.80 to 4.08 mK at 64 clocks, since its
+flicker noise grows with the window.
 
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
-read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core5), so the step term at 125 C
-stands 0.01 % over its budget while the row holds. The headroom bench no longer runs at tt and ff_hot, where
+read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core7), so the step term at 125 C
+stands 0.01 % over its budget while the row holds. In the 16-clock mode the same charges are a larger share of
+the 0.8 us charge. At 1.9 uA for 16 clocks (the 16-clock mode's 7 K current) the terms read 0.235 % and 0.026 %
+at -40 C and 0.268 % and 0.079 % at 125 C (run column11), against about 0.25 % for the junction step and 0.2 %
+for the switch-edge window in 0.8 us, and the charge error 0.209 % and 0.347 % against 0.5 %. The step goal is
+missed and pending; doc/failures/wide-mode-junction-step.md gives its cause and the wider gates that made it
+worse. The headroom bench no longer runs at tt and ff_hot, where
 the row does not apply.
 
 In de-integration the OTA loop's phase comes within 14.1 to 18.3 deg of -180 deg below its crossover (at tt near
 0.09 MHz, where a scratch rerun of ota_loop of 2026-12-23, not kept, read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
-while integrating (ota_loop, phase_clearance_*_deg, five corners, core5). The overload bench shows that an over-range conversion
+while integrating (ota_loop, phase_clearance_*_deg, five corners, core7). The overload bench shows that an over-range conversion
 that runs to the 511 count does not disturb the next: its 2 K code equals the one before it at every corner
-(122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column9).
+(122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column11).
 
 After a supply ramp of 1 us the threshold settles within 0.5 LSB in 10.5, 12.0 and 9.4 us at tt, ss_cold and
 ff_hot (1.4 to 2.2 us after a 100 us ramp), so the datasheet's 20 us wait before the first calibration leaves
-8 us in hand (powerup, run column9). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
+8 us in hand (powerup, run column11). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
 at ss_cold and 0.64 uA at ff_hot once the bias runs (read from the startup bench's extracted bias block at
 20 us, scratch runs of 2026-12-23 in build/sim-startup-core-*, not kept).
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
-run core5). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
+run core7). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
 not drawn. design/column.spice holds an estimate of every wire between the cells, and design/comparator.spice
 one of every net inside the comparator, sized from a stack of the cells 155 um wide at 0.15 fF/um; the
 headroom, ota_loop and startup benches carry the same loads on the nets they hold.
@@ -115,44 +156,55 @@ headroom, ota_loop and startup benches carry the same loads on the nets they hol
 ### CI time
 
 A machine of this project, and so its CI, may have only two cores, and a CI run longer than 120 minutes does
-not land. `.ci/run` prints its wall time and its core-minutes (the user and system time of every process it
-waited for, from bash's `times`) as its last line. The run that gave column9 and core5, `taskset -c 0,1 bash
-.ci/run` on a clean clone of c445dc5 with an empty HOME and ../shared beside it, took 64.7 minutes (3,884 s) and printed
-123.0 core-minutes; both configurations ended SIGNOFF PASS. The same command on a clean clone of cc39298,
-whose changes since c445dc5 are documents, plots, comments in the decks and a shorter reader of the control
-pulses, took 62.5 minutes (3,748 s) and printed 118.8 core-minutes (runs column10 and core6), with every
-figure as in column9 and core5, both SIGNOFF PASS. Before the changes below, the same command on a
-clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed, because the column deck at ss_cold
-ran past signoff's 30-minute time-out while it shared two cores with up to seven other ngspice runs.
+not land; with the integration-time modes the budget is 95 minutes. `.ci/run` prints its wall time and its
+core-minutes (the user and system time of every process it waited for, from bash's `times`) as its last line.
+The run that gave column11 and core7, `taskset -c 0,1 bash .ci/run` on a clean clone of cfd2a6e with an empty
+HOME and ../shared beside it, took 92.5 minutes (5,547 s) and printed 178.3 core-minutes; core.toml ended
+SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. The mode benches fit the budget with 2.5
+minutes to spare, so they run in CI at tt. Before the modes, the same command on a clean clone of c445dc5 took
+64.7 minutes (3,884 s) and 123.0 core-minutes (runs column9 and core5), and on a clean clone of cc39298 62.5
+minutes (3,748 s) and 118.8 core-minutes (runs column10 and core6), both configurations SIGNOFF PASS. Before
+the cost work, the same command on a clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed,
+because the column deck at ss_cold ran past signoff's 30-minute time-out while it shared two cores with up to
+seven other ngspice runs.
 
-| Part | column9, core5 | column10, core6 |
-|---|---|---|
-| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s |
-| column.toml, spec group | 3,312 s | 3,237 s |
-| column.toml, faults group | 262 s | 236 s |
-| column.toml in all | 3,575 s | 3,475 s |
-| core.toml in all, after column.toml | 259 s | 228 s |
-| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes |
+| Part | column9, core5 | column10, core6 | column11, core7 |
+|---|---|---|---|
+| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s |
+| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s |
+| column.toml, faults group | 262 s | 236 s | 321 s |
+| column.toml in all | 3,575 s | 3,475 s | 5,149 s |
+| core.toml in all, after column.toml | 259 s | 228 s | 324 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes |
+
+By their cost runs the mode benches, the 16-clock headroom case and the longer logic bench with its third
+fault account for about 1,500 of the 3,570 core-seconds that column11 added to column10. The rest was not
+traced: the two-core runs before the modes were not timed bench by bench. In column11 the column deck at tt
+took 668 s of wall time against 614 core-seconds in its cost run, and overload at tt 589 s against 542 in a
+check run of the same day (run folders' times).
 
 Each bench alone at tt, `signoff sim signoff/column.toml BENCH --corner tt -j 1 --out build/cost-BENCH`
 under `/usr/bin/time` (user plus system), with up to eight simulations at once on an eight-core machine
-(cost runs of 2026-12-24). The figures before are those of the same benches on 284ebf2, taken with `-j 4`
+(cost runs of 2026-12-24; the mode benches, the column deck again and the logic bench in a second set of cost
+runs of the same day, three or four simulations at once). The figures before are those of the same benches on 284ebf2, taken with `-j 4`
 beside two other simulations, so the two columns compare only roughly.
 
 | Bench | core-seconds at tt | before | runs in CI |
 |---|---|---|---|
-| column | 587 (ss_cold 581, ff_hot 509) | 1,146 | tt, ss_cold, ff_hot |
+| column | 587 (ss_cold 581, ff_hot 509); 614 with the modes' logic | 1,146 | tt, ss_cold, ff_hot |
+| modes_fine | 665 | | tt; ss_cold and ff_hot in `make corners` |
+| modes_wide | 584 | | tt; ss_cold and ff_hot in `make corners` |
 | model | 538 | 1,117 | tt, ss_cold, ff_hot |
 | overload | 470 | 813 | tt, ss_cold, ff_hot |
 | powerup (two ramps) | 257 | 685 | tt, ss_cold, ff_hot |
 | offset (30 samples) | 666 | 1,506 | tt |
 | pedestal | 243 | (in model) | tt, and once more in the threshold fault |
 | flow | 174 | 266 | once |
-| headroom | 151 | | the corners of its rows |
+| headroom | 151; the 16-clock case 135 for its two points at ss_cold | | the corners of its rows |
 | noise | 34 | 48 | tt |
 | startup | 30 | | the corners of its rows, and in the start-up fault |
 | mirror | 21 | | the corners of its rows |
-| logic | 15 | 15 | once, and in the two logic faults |
+| logic | 15; 16 with the modes (652,070 checks) | 15 | once, and in the three logic faults |
 | ota_loop | 11 | | the corners of its rows |
 
 Where the time went, and what changed:
@@ -209,10 +261,11 @@ the junction in reset and while integrating, and the summing node while de-integ
 with the steering gate's closing and closes only after the steering gate has opened.
 
 The control logic is synthesisable SystemVerilog in logic/. control.sv holds the sequencer, the 9-bit counter,
-the stored 0 K count S and the output register with its clamp, and control_cosim.sv wraps it with one input
-vector {cal, comp, start, rst_n, clk} and one output vector {reset, integrate, deintegrate, strobe, valid,
-overflow, code[7:0]} for ngspice's d_cosim. A conversion is 8 clocks of reset, 32 of integration, then de-integration
-until the comparator trips or the count reaches 511, and one done clock. strobe, the comparator's clock, is
+the stored 0 K count S with the integration time it was taken at, and the output register with its clamp, and
+control_cosim.sv wraps it with one input vector {mode[1:0], cal, comp, start, rst_n, clk} and one output vector
+{mode_stale, reset, integrate, deintegrate, strobe, valid, overflow, code[7:0]} for ngspice's d_cosim. A
+conversion is 8 clocks of reset, 32 of integration (64 with mode 01, 16 with mode 10, sampled with start), then
+de-integration until the comparator trips or the count reaches 511, and one done clock. strobe, the comparator's clock, is
 clk passed by the kit's clock gate on de-integration clocks only. The gate is enabled from the next phase, so
 the first strobe pulse rises on the edge into de-integration; in reset and integration the latch is held and
 comp keeps its last decision, which the logic ignores there.
@@ -222,6 +275,7 @@ comp keeps its last decision, which the logic ignores there.
 | code[7:0] | calibrated code clamp(N - S + 4, 0, 255), or after a calibration its raw count, limited to 255 |
 | overflow | the code was clamped at 0 or 255, or the count reached 511 |
 | valid | drops for the done clock and rises with the new code; code and overflow are held until the next conversion ends |
+| mode_stale | the conversion ran in another integration time than the stored calibration; modes 00 and 11 count as one |
 
 ## Layout
 
@@ -238,11 +292,13 @@ corners and at two crossings where a block once missed a row.
 | Bench | What it does | Figures |
 |---|---|---|
 | column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches and on strobe, a calibration conversion at 0 K, a conversion whose input brings the integrated level just over the threshold (raw count 1 to 3), then conversions at 0.5, 2, 3.5, 0 and 4 K; kickback_uv is the largest departure of out from a parabola fitted to each integration window, two clocks in from each end | count_0k, first_count, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw, kickback_uv |
+| modes_fine | whole column as in the column bench in the 64-clock mode: a calibration at 0 K, then 0, 0.5, 1, 2 and 2.1 K (the top of the span) | count_0k, step_1k, step_2k, code_0k, code_top, clipped, stale |
+| modes_wide | the same in the 16-clock mode: a calibration at 0 K, then 0, 0.5, 3.5, 7 and 7.1 K | count_0k, step_3k5, step_7k, code_0k, code_top, clipped, stale |
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
-| headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks, then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
+| headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks (or, with its parameters, 1.9 uA for 16 clocks), then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz, phase_clearance_*_deg (least distance from -180 deg below crossover) |
 | startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
-| noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source | noise_mk and each contribution |
+| noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source; the same runs weighted for the 16- and 64-clock modes | noise_mk and each contribution, noise_16_mk, noise_64_mk, noise_64_over_32 |
 | offset | OTA reset level from an operating point and comparator threshold by bisection on the second decision after each operating point (12 runs of 100 ns a sample, doc/offset_methods.md), under mismatch, referred to the input | offset_k |
 | pedestal | the model bench's headroom, comparator trip and mirror runs at the corner, and the model's raw count at 0 K without comparator noise; the threshold fault's target | count_0k and the block figures |
 | model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, as many ngspice runs side by side as the cores signoff grants | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |
@@ -261,7 +317,7 @@ The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector
 the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
 trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
 block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
-(run column9), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+(run column11), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
 calibration of 0.144, 0.157 and 0.136 K, and a residual offset after calibration of 0.32, 0.32 and 0.31 LSB
 sigma. The model's pedestal is 66, 84 and 53 LSB against 69, 85 and 56 from the column bench, which also
 holds the charge that the switches inject.
@@ -270,7 +326,11 @@ recorded with their dates in doc/model_records.md.
 
 The logic testbench drives control.sv through normal and calibration conversions, raw counts near 0, 255
 and 511, clamps at both ends, start while busy, reset in every phase and cal changed mid-conversion, and
-compares code, valid and overflow with the model's output register at every clock. The reset test fails on
+compares code, valid, overflow, mode_stale and the switch controls with the model's output register at every
+clock. Each mode is calibrated and swept over its span, every mode is converted after a calibration in each
+other one, the mode input moves between conversions and while busy (in every busy phase, where it must wait
+for the next start), and reset comes in every phase of each mode after a calibration chosen so that a stored
+mode surviving the reset would show on mode_stale. The reset test fails on
 any output bit that is x or z after reset, and tests/test_logic.py shows it failing on a copy with overflow
 left out of the reset.
 
@@ -280,7 +340,7 @@ the stored count take their clock from the kit's clock-gate cell (sky130_fd_sc_h
 clocks where they load, and the phase register with the switch controls likewise only where the phase
 changes. logic/cells/ holds a behavioural model of that cell for simulation.
 
-Five planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ that signoff
+Six planted faults are [[fault]] entries of the configurations, each a patch in tests/faults/ that signoff
 applies to a copy of the project, and each must turn a passing row into a failing one.
 
 | Fault | Slip | Caught by |
@@ -290,14 +350,17 @@ applies to a copy of the project, and each must turn a passing row into a failin
 | threshold_turnaround | the threshold copy's cascodes drain straight into the threshold node, missing its PMOS turnaround | model_pedestal (pedestal, tt) |
 | clamp_high_off_by_one | the high clamp compares with >= instead of > | logic_bench |
 | strobe_enable_late | the strobe's clock gate enabled from the registered deintegrate rather than the next phase, so the first strobe pulse comes one clock late and the held decision is counted | logic_bench |
+| mode_read_live | the end of integration compares the count with the mode input itself rather than the mode sampled with start | logic_bench |
 
-`make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
+`make corners` runs the mode benches at ss_cold and ff_hot through bench/corners/corners.toml, outside CI, with
+rows on the 2 K step of the 64-clock mode (within 4 LSB of 174.2), the 7 K step of the 16-clock mode (within 5
+LSB of 224.5) and no clamp at either end; the Results record its run. `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
 pedestal at tt from -40 C to 125 C, outside CI; doc/crossings.md records each run.
 
 ## Use
 
 `make` builds the control library and the layout. `make column` runs the staircase at typical. `make datasheet
-RUN_LABEL=...` draws the datasheet's plots from the last run of column.toml. `make test` is the full check: pytest on the measurement routines, then `signoff run` on every configuration in signoff/.
+RUN_LABEL=...` draws the datasheet's plots from the last runs of column.toml and of `make corners`. `make test` is the full check: pytest on the measurement routines, then `signoff run` on every configuration in signoff/.
 CI runs `.ci/run`, which calls `make test`.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (d_cosim and

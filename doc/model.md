@@ -18,7 +18,8 @@ level:
 
     dQ/dt = dI(T, vcm + Vos + (Vreset - Vout) / A(Vout)),   Vout = Vreset - Q / C
 
-which is integrated over 1.6 us (fourth-order Runge-Kutta, 64 steps). The headroom term h is the part of the
+which is integrated over 1.6 us (fourth-order Runge-Kutta, 64 steps), or over 0.8 us and 3.2 us for the 16- and
+64-clock modes. The headroom term h is the part of the
 headroom bench's charge error at 1.2 uA that finite gain does not explain (switch edges, leakage, the
 junction's own step); it scales the charge as Q (1 - h).
 
@@ -30,7 +31,9 @@ falling clock edge k - 1/2 clocks into de-integration, with the output at
 and trips once Vout(k) exceeds vcm + Vth by more than the comparator's noise draw, provided the comparator
 resolves that overdrive within half a clock. Otherwise the next decision counts. The logic counts the
 tripping clock too, so the raw count N is k (at most 511), and the output register gives
-clamp(N - S + 4, 0, 255) with S the calibration's raw count.
+clamp(N - S + 4, 0, 255) with S the calibration's raw count. Given a mode, the output register also keeps the
+integration clocks stored with S and sets mode_stale on a conversion whose clocks differ, as the logic bench
+expects. The model's bench and its rows use the 32-clock mode.
 
 ## Parameters and their block runs
 
