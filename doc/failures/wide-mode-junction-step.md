@@ -16,7 +16,7 @@ With every block as a schematic the same case read 0.204 % and 0.237 % (signoff 
 of 2026-12-24), so the drawn integrator's wiring adds about 0.03 %. Doubling the steering and reset dump gates
 to 24 um in a scratch copy of the schematic raised the step to 0.212 % and 0.247 % and the other terms from
 0.112 % and 0.057 % to 0.486 % and 0.338 % (at -40 C and 125 C), as the larger gates' edge charge reached the capacitor
-(build/gate24 in a scratch worktree, 2026-12-24), so wider gates were rejected.
+(signoff sim --schematic in a scratch worktree, 2026-12-24, not kept), so wider gates were rejected.
 
 The goal stays on the pending list. The next attempt belongs to the integrator's next layout, with less
 wiring capacitance on the junction, where the schematic's 0.237 % meets the goal. The 7 K step rows
