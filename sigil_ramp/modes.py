@@ -16,8 +16,7 @@ RECORD_COLUMNS = readout.RECORD_COLUMNS + ["v(mode_stale)", "v(integrate)", "v(d
 
 
 def integration_clocks(table, results):
-    return [int(round((fall - rise) / model.CLOCK_SECONDS))
-            for rise, fall in readout.pulses(table, "v(integrate)", results, "integration")]
+    return readout.pulse_clocks(table, "v(integrate)", results, "integration")
 
 
 def stale_flags(table, results):

@@ -67,10 +67,14 @@ def pulses(table, column, results, name):
     return edges
 
 
+def pulse_clocks(table, column, results, name):
+    """Length in whole clocks of the single pulse of a control line inside each conversion."""
+    return [int(round((fall - rise) / model.CLOCK_SECONDS)) for rise, fall in pulses(table, column, results, name)]
+
+
 def deintegration_counts(table, results):
     """Raw count of each conversion, as the number of clocks that deintegrate is high."""
-    return [int(round((fall - rise) / model.CLOCK_SECONDS))
-            for rise, fall in pulses(table, "v(deintegrate)", results, "de-integration")]
+    return pulse_clocks(table, "v(deintegrate)", results, "de-integration")
 
 
 def kickback_uv(table, results):
