@@ -56,7 +56,7 @@ def transfer(run, folder, label, parameters):
 
 def mode_points(run, bench, mode, corner):
     codes = printed_figures(os.path.join(run, "spec", bench, corner, "post.log"))
-    return [(kelvin, codes[f"conversion_{kelvin:g}k".replace(".", "p")]) for kelvin in mode.kelvins]
+    return [(kelvin, codes[f"conversion_{modes.conversion_name(kelvin)}"]) for kelvin in mode.kelvins]
 
 
 def mode_transfers(run, corners_run, folder, label):

@@ -15,6 +15,11 @@ MODES = {
 RECORD_COLUMNS = readout.RECORD_COLUMNS + ["v(mode_stale)", "v(integrate)", "v(deintegrate)"]
 
 
+def conversion_name(kelvin):
+    """The name under which a conversion's code is printed, for example 0p5k for 0.5 K."""
+    return f"{kelvin:g}k".replace(".", "p")
+
+
 def integration_clocks(table, results):
     return readout.pulse_clocks(table, "v(integrate)", results, "integration")
 
@@ -51,7 +56,7 @@ def main():
     mode = MODES[arguments.mode]
     table = waveform.read(os.path.join(waveform.run_folder(), arguments.file), RECORD_COLUMNS)
     results = readout.codes(table)
-    names = ["calibration"] + [f"{kelvin:g}k".replace(".", "p") for kelvin in mode.kelvins]
+    names = ["calibration"] + [conversion_name(kelvin) for kelvin in mode.kelvins]
     for name, result in zip(names, results):
         print(f"conversion_{name} = {result.code}")
         print(f"overflow_{name} = {int(result.overflow)}")
