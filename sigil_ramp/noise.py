@@ -5,15 +5,15 @@ import subprocess
 
 import numpy as np
 
-from . import waveform
+from . import model, waveform
 from .waveform import printed
 
 BOLTZMANN = 1.380649e-23
-CLOCK_SECONDS = 50e-9
-INTEGRATE_CLOCKS = 32
-INTEGRATION_SECONDS = INTEGRATE_CLOCKS * CLOCK_SECONDS
+CLOCK_SECONDS = model.CLOCK_SECONDS
+INTEGRATE_CLOCKS = model.INTEGRATE_CLOCKS
+INTEGRATION_SECONDS = model.INTEGRATION_SECONDS
 # integration clocks of the modes; the de-integration is the same in each, so the slope follows these
-MODE_CLOCKS = (16, 32, 64)
+MODE_CLOCKS = tuple(sorted(set(model.MODE_CLOCKS.values())))
 CAPACITANCE = 5e-12
 LSB_COULOMB = 6.25e-15
 LSB_VOLTS = LSB_COULOMB / CAPACITANCE
