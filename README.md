@@ -160,28 +160,34 @@ not land; with the integration-time modes the budget is 95 minutes. `.ci/run` pr
 core-minutes (the user and system time of every process it waited for, from bash's `times`) as its last line.
 The run that gave column11 and core7, `taskset -c 0,1 bash .ci/run` on a clean clone of cfd2a6e with an empty
 HOME and ../shared beside it, took 92.5 minutes (5,547 s) and printed 178.3 core-minutes; core.toml ended
-SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. The mode benches fit the budget with 2.5
-minutes to spare, so they run in CI at tt. Before the modes, the same command on a clean clone of c445dc5 took
+SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. The same command on a clean clone of
+d342583 (three small refactors of the readers since cfd2a6e, runs column12 and core8, 2026-12-24, with nothing
+else running on the machine) took 97.4 minutes (5,842 s) and printed 189.3 core-minutes, with every figure of
+both reports equal to column11 and core7 and the same verdicts. That run is 2.4 minutes over the 95-minute
+budget and 22.6 minutes under the 120-minute limit. The mode benches still run in CI at tt; moving them to
+`make corners` and keeping one transistor conversion in each mode in CI is the planned way back under the
+budget, not yet made. Before the modes, the same command on a clean clone of c445dc5 took
 64.7 minutes (3,884 s) and 123.0 core-minutes (runs column9 and core5), and on a clean clone of cc39298 62.5
 minutes (3,748 s) and 118.8 core-minutes (runs column10 and core6), both configurations SIGNOFF PASS. Before
 the cost work, the same command on a clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed,
 because the column deck at ss_cold ran past signoff's 30-minute time-out while it shared two cores with up to
 seven other ngspice runs.
 
-| Part | column9, core5 | column10, core6 | column11, core7 |
-|---|---|---|---|
-| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s |
-| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s |
-| column.toml, faults group | 262 s | 236 s | 321 s |
-| column.toml in all | 3,575 s | 3,475 s | 5,149 s |
-| core.toml in all, after column.toml | 259 s | 228 s | 324 s |
-| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes |
+| Part | column9, core5 | column10, core6 | column11, core7 | column12, core8 |
+|---|---|---|---|---|
+| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s | 68 s |
+| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s | 5,203 s |
+| column.toml, faults group | 262 s | 236 s | 321 s | 287 s |
+| column.toml in all | 3,575 s | 3,475 s | 5,149 s | 5,491 s |
+| core.toml in all, after column.toml | 259 s | 228 s | 324 s | 283 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes | 5,842 s (97.4 min), 189.3 core-minutes |
 
 By their cost runs the mode benches, the 16-clock headroom case and the longer logic bench with its third
 fault account for about 1,500 of the 3,570 core-seconds that column11 added to column10. The rest was not
 traced: the two-core runs before the modes were not timed bench by bench. In column11 the column deck at tt
 took 668 s of wall time against 614 core-seconds in its cost run, and overload at tt 589 s against 542 in a
-check run of the same day (run folders' times).
+check run of the same day (run folders' times). In column12 the column deck at tt took 724 s and modes_fine
+799 s, so the same benches vary by about 5 to 8 % between two-core runs.
 
 Each bench alone at tt, `signoff sim signoff/column.toml BENCH --corner tt -j 1 --out build/cost-BENCH`
 under `/usr/bin/time` (user plus system), with up to eight simulations at once on an eight-core machine
