@@ -187,7 +187,7 @@ fault account for about 1,500 of the 3,570 core-seconds that column11 added to c
 traced: the two-core runs before the modes were not timed bench by bench. In column11 the column deck at tt
 took 668 s of wall time against 614 core-seconds in its cost run, and overload at tt 589 s against 542 in a
 check run of the same day (run folders' times). In column12 the column deck at tt took 724 s and modes_fine
-799 s, so the same benches vary by about 5 to 8 % between two-core runs.
+799 s against 668 s and 781 s in column11, so a bench varies by about 2 to 8 % between two-core runs.
 
 Each bench alone at tt, `signoff sim signoff/column.toml BENCH --corner tt -j 1 --out build/cost-BENCH`
 under `/usr/bin/time` (user plus system), with up to eight simulations at once on an eight-core machine
