@@ -76,7 +76,7 @@ layout-picture: layout
 crossings: all
 	python3 -m sigil_ramp.crossings --out build/crossings -j 4
 
-# rows beyond the specification at the slow and fast corners, recorded in the README
+# the mode staircases at every corner, outside CI, recorded in the README
 corners: all
 	signoff run bench/corners/corners.toml -j $(JOBS)
 

@@ -75,8 +75,7 @@ def mode_transfers(run, corners_run, folder, label):
                 points = [(KELVIN_POINTS[name], codes[f"conversion_{name}"]) for name in KELVIN_POINTS]
             else:
                 mode = next(mode for mode in modes.MODES.values() if mode.clocks == clocks)
-                source = run if corner == "tt" else corners_run
-                points = mode_points(source, benches[clocks], mode, corner)
+                points = mode_points(corners_run, benches[clocks], mode, corner)
             axis.plot(*zip(*points), markers[corner], color=styles[clocks], markersize=4, fillstyle="none",
                       label=f"transistors, {corner}" if clocks == 64 else None)
     axis.set_xlabel("detector temperature rise (K)")

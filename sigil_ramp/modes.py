@@ -12,6 +12,8 @@ MODES = {
     "fine": Mode(64, (0, 0.5, 1, 2, 2.1), {"step_1k": 1, "step_2k": 2}, 2.1),
     "wide": Mode(16, (0, 0.5, 3.5, 7, 7.1), {"step_3k5": 3.5, "step_7k": 7}, 7.1),
 }
+# bench/modes_top.sp: in each mode, a calibration at 0 K and one conversion at the top of the span
+TOP = ("fine", "wide")
 RECORD_COLUMNS = readout.RECORD_COLUMNS + ["v(mode_stale)", "v(integrate)", "v(deintegrate)"]
 
 
@@ -48,14 +50,46 @@ def figures(mode, results, clocks, stale):
     return values
 
 
+def top_figures(results, clocks, stale):
+    """Codes at the top of each mode's span, each after a calibration at 0 K in the same mode."""
+    if len(results) != 2 * len(TOP):
+        raise waveform.WaveformError(f"{len(results)} conversions, expected {2 * len(TOP)}")
+    expected = [MODES[name].clocks for name in TOP for _ in range(2)]
+    wrong = [(index + 1, count, want) for index, (count, want) in enumerate(zip(clocks, expected)) if count != want]
+    if wrong:
+        raise waveform.WaveformError(f"conversions integrate for other than their mode's clocks: {wrong}")
+    values, clipped = {}, 0
+    for index, name in enumerate(TOP):
+        calibration, top = results[2 * index], results[2 * index + 1]
+        clipped += int(calibration.code <= 1 or calibration.overflow)
+        clipped += int(top.code in (0, model.CODE_MAX) or top.overflow)
+        values[f"{name}_count_0k"] = calibration.code
+        values[f"{name}_top"] = top.code
+    values.update({"clipped": clipped, "stale": sum(stale)})
+    return values
+
+
+def main_top(table, results):
+    names = [f"{name}_{kind}" for name in TOP for kind in ("calibration", conversion_name(MODES[name].top))]
+    for name, result in zip(names, results):
+        print(f"conversion_{name} = {result.code}")
+        print(f"overflow_{name} = {int(result.overflow)}")
+    for name, value in top_figures(results, integration_clocks(table, results), stale_flags(table, results)).items():
+        waveform.emit(name, value)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--file", default="modes.dat")
+    parser.add_argument("mode", choices=sorted(MODES) + ["top"])
+    parser.add_argument("--file")
     arguments = parser.parse_args()
-    mode = MODES[arguments.mode]
-    table = waveform.read(os.path.join(waveform.run_folder(), arguments.file), RECORD_COLUMNS)
+    default = "modes_top.dat" if arguments.mode == "top" else "modes.dat"
+    table = waveform.read(os.path.join(waveform.run_folder(), arguments.file or default), RECORD_COLUMNS)
     results = readout.codes(table)
+    if arguments.mode == "top":
+        main_top(table, results)
+        return
+    mode = MODES[arguments.mode]
     names = ["calibration"] + [conversion_name(kelvin) for kelvin in mode.kelvins]
     for name, result in zip(names, results):
         print(f"conversion_{name} = {result.code}")

@@ -81,3 +81,31 @@ def test_missing_integration_pulse_fails():
     table = record([64, 0])
     with pytest.raises(waveform.WaveformError, match="conversion 2 has no single integration pulse"):
         modes.integration_clocks(table, readout.codes(table))
+
+
+def test_top_known_codes():
+    figures = modes.top_figures(conversions([69, 244, 68, 246]), [64, 64, 16, 16], [0] * 4)
+    assert figures == {"fine_count_0k": 69, "fine_top": 244, "wide_count_0k": 68, "wide_top": 246,
+                       "clipped": 0, "stale": 0}
+
+
+def test_top_swapped_modes_fail():
+    with pytest.raises(waveform.WaveformError, match="other than their mode's clocks"):
+        modes.top_figures(conversions([68, 246, 69, 244]), [16, 16, 64, 64], [0] * 4)
+
+
+@pytest.mark.parametrize("codes, overflow_at, clipped", [
+    ([1, 244, 68, 246], (), 1),
+    ([69, 255, 68, 246], (), 1),
+    ([69, 244, 68, 240], (3,), 1),
+    ([69, 244, 68, 0], (), 1),
+    ([69, 255, 1, 246], (), 2),
+])
+def test_top_clamps(codes, overflow_at, clipped):
+    assert modes.top_figures(conversions(codes, overflow_at), [64, 64, 16, 16], [0] * 4)["clipped"] == clipped
+
+
+def test_top_stale_counted_and_missing_conversion_fails():
+    assert modes.top_figures(conversions([69, 244, 68, 246]), [64, 64, 16, 16], [0, 1, 0, 1])["stale"] == 2
+    with pytest.raises(waveform.WaveformError, match="3 conversions, expected 4"):
+        modes.top_figures(conversions([69, 244, 68]), [64, 64, 16], [0] * 3)
