@@ -345,11 +345,12 @@ what will cover it.
        64-clock mode always converts against a 64-clock S; the datasheet specifies the 64-clock mode with the
        trim in use and a calibration after every mode change. The trim's range, step and current-only search
        (seven bits and sign) belong to the trim DAC.
-     - The logic bench over every mode and the mode_read_live fault; modes_fine at tt in CI and at ss_cold and
-       ff_hot in `make corners`; the trim at every corner, later.
+     - The logic bench over every mode and the mode_read_live fault; modes_fine at every corner in `make
+       corners`; in CI, modes_top's 64-clock calibration and 2.1 K conversion at tt; the trim at every corner,
+       later.
      - open in part; 64-clock 2 K steps 173, 174 and 173 at tt, ss_cold and ff_hot, no clamp, no stale flag, no
-       mismatch (runs column11 and corners1); 0 of 652,070 logic checks failed and mode_read_live caught (run
-       column11); the trim is not built
+       mismatch (run corners2); 2.1 K code 244 at tt in CI (run column13); 0 of 652,070 logic checks failed and
+       mode_read_live caught (run column13); the trim is not built
    * - R4-3
      - In the 16-clock mode the terms fixed in time double (window 0.2 %, junction step 0.25 %), so the plan's
        gain budget reaches 4.3 LSB on the 224.5 LSB step against 4, and the 7 K code needs 1.86 uA while
@@ -357,8 +358,9 @@ what will cover it.
      - Blocks a mode row.
      - Tolerances in the same fraction of the step as the specification's rows (2.5 and 5 LSB on 224.5); the
        edges and dump gate checked against the 0.8 us budget; a headroom case at 1.9 uA over 16 clocks.
-     - modes_wide at tt in CI and at ss_cold and ff_hot in `make corners`; the headroom bench at 1.9 uA for 16
-       clocks at ss_cold, -40 C and 125 C (project row headroom_wide, goals on its step and other terms).
-     - open in part; 7 K steps 224, 224 and 223 at tt, ss_cold and ff_hot (runs column11 and corners1);
-       headroom_wide 0.209 % and 0.347 %; other terms 0.079 % against 0.2 %; the junction step 0.268 % at 125 C
-       against 0.25 %, pending (run column11, doc/failures/wide-mode-junction-step.md)
+     - modes_wide at every corner in `make corners`; in CI, modes_top's 16-clock calibration and 7.1 K
+       conversion at tt; the headroom bench at 1.9 uA for 16 clocks at ss_cold, -40 C and 125 C (project row
+       headroom_wide, goals on its step and other terms).
+     - open in part; 7 K steps 224, 224 and 223 at tt, ss_cold and ff_hot (run corners2); 7.1 K code 246 at tt
+       in CI (run column13); headroom_wide 0.209 % and 0.347 %; other terms 0.079 % against 0.2 %; the junction
+       step 0.268 % at 125 C against 0.25 %, pending (run column13, doc/failures/wide-mode-junction-step.md)

@@ -29,64 +29,63 @@ another mode raises mode_stale.
 
 ## Results
 
-The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run column11, the one inside
-`.ci/run` pinned to two cores on a clean clone of cfd2a6e), with ota, integrator, mirror and bias extracted from their layout
+The column's rows come from `signoff run signoff/column.toml` of 2026-12-24 (run column13, the one inside
+`.ci/run` pinned to two cores on a clean clone of aca059d), with ota, integrator, mirror and bias extracted from their layout
 (capacitance only) and the comparator and the logic's output buffers as schematic netlists; signoff labels such
 runs "on the schematic" because one block of the bench is not drawn. The drawn core's rows come from
-`signoff run signoff/core.toml` in the same `.ci/run` (run core7), every block of those benches drawn and
+`signoff run signoff/core.toml` in the same `.ci/run` (run core9), every block of those benches drawn and
 extracted. core.toml ends SIGNOFF PASS. column.toml ends SIGNOFF OPEN: every row passes and one goal,
 headroom_wide_step_pct, is missed and stands in signoff/pending (below). Every figure that column9 and core5
-gave before the integration-time modes is unchanged in column11 and core7, apart from the logic's (the flow's
-slack and power, the logic bench's checks).
+gave before the integration-time modes is unchanged in column13 and core9, apart from the logic's (the flow's
+slack and power, the logic bench's checks), and column13 and core9 give every figure of column11 and core7
+(report.json compared) apart from the mode rows, whose staircases moved to `make corners`.
 
 | Row | Limit | Figure | Bench, corners, run | Status |
 |---|---|---|---|---|
-| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column11 | met |
-| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column11 | met |
-| staircase_3k5 | 178.9 to 186.9 LSB | 182, 183, 182 | column, tt, ss_cold, ff_hot, column11 | met |
-| power | at most 180 uW | 86.8 uW (analog only) | column, tt, column11 | met |
-| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core7 | met |
-| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core7 | met |
-| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core7 | met |
-| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column11 | met |
-| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column11 | met |
-| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column11 | met |
-| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core7 | met, least in reset at ss 1.62 V -40 C low passives |
-| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core7 | met |
-| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column11 | met |
-| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column11 | met |
-| first_decision (project) | raw count 1 to 3 | 2, 2, 2 | column, a conversion set to end at 2 or 3, tt, ss_cold, ff_hot, column11 | met |
-| integration_kickback (project) | at most 125 uV | 40.5, 46.7, 37.4 uV | column, tt, ss_cold, ff_hot, column11 | met |
-| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column11 | met |
-| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column11 | met |
-| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column11 | met |
-| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column11 | met |
-| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column11 | met |
-| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column11 | met |
-| model_pedestal (project) | at least 44 LSB | 66 | pedestal, tt, column11 | met |
-| fine_step_1k (project) | 54.3 to 58.3 LSB | 56 | modes_fine, tt, column11; 56, 56 at ss_cold, ff_hot, corners1 | met |
-| fine_step_2k (project) | 172.2 to 176.2 LSB | 173 | modes_fine, tt, column11; 174, 173 at ss_cold, ff_hot within 170.2 to 178.2, corners1 | met |
-| fine_clipped (project) | no clamped end | 0 | modes_fine, tt, column11; 0, 0 at ss_cold, ff_hot, corners1 | met |
-| wide_step_3k5 (project) | 89 to 94 LSB | 91 | modes_wide, tt, column11; 92, 91 at ss_cold, ff_hot, corners1 | met |
-| wide_step_7k (project) | 222 to 227 LSB | 224 | modes_wide, tt, column11; 224, 223 at ss_cold, ff_hot within 219.5 to 229.5, corners1 | met |
-| wide_clipped (project) | no clamped end | 0 | modes_wide, tt, column11; 0, 0 at ss_cold, ff_hot, corners1 | met |
-| headroom_wide (project) | at most 0.5 % | 0.209 % at -40 C, 0.347 % at 125 C | headroom extracted, 1.9 uA for 16 clocks, ss_cold, column11 | met |
-| headroom_wide_step_pct (goal) | at most 0.25 % | 0.235 % at -40 C, 0.268 % at 125 C | as headroom_wide, column11 | missed, pending |
-| headroom_wide_other_pct (goal) | at most 0.2 % | 0.026 % at -40 C, 0.079 % at 125 C | as headroom_wide, column11 | met |
-| noise_64_clock_ratio (goal) | at most 0.75 | 0.745 (4.69 mK against 6.29 mK) | noise, tt, column11 | met |
-| logic_bench | no failure | 0 of 652,070 checks | logic, Verilator, every mode, column11 | met |
-| logic_reset | no unknown output | 0 | logic, Icarus, column11 | met |
-| setup_slack | at least 0 ns | 9.82 ns (slow corner) | flow, slow and fast, 5 % derate, column11 | met |
-| hold_slack | at least 0 ns | 0.147 ns (fast corner) | flow, slow and fast, 5 % derate, column11 | met |
-| route_violations | none | 0 | flow, column11 | met |
-| logic_power (stretch) | none | 26.7 uW | flow, tt, simulated activity, column11 | printed |
-| column_power_uw (goal) | at most 180 uW | 113.5 uW | column and flow, tt, column11 | met |
+| staircase_2k_typical | 85.1 to 89.1 LSB | 87 | column, tt, column13 | met |
+| staircase_3k5_typical | 180.9 to 184.9 LSB | 182 | column, tt, column13 | met |
+| staircase_3k5 | 178.9 to 186.9 LSB | 182, 183, 182 | column, tt, ss_cold, ff_hot, column13 | met |
+| power | at most 180 uW | 86.8 uW (analog only) | column, tt, column13 | met |
+| gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core9 | met |
+| headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core9 | met |
+| headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core9 | met |
+| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column13 | met |
+| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column13 | met |
+| offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column13 | met |
+| ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core9 | met, least in reset at ss 1.62 V -40 C low passives |
+| bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core9 | met |
+| pedestal (project) | at least 44 LSB | 69, 85, 56 | column, tt, ss_cold, ff_hot, column13 | met |
+| span_unclipped (project) | no clamped end | 0, 0, 0 | column, tt, ss_cold, ff_hot, column13 | met |
+| first_decision (project) | raw count 1 to 3 | 2, 2, 2 | column, a conversion set to end at 2 or 3, tt, ss_cold, ff_hot, column13 | met |
+| integration_kickback (project) | at most 125 uV | 40.5, 46.7, 37.4 uV | column, tt, ss_cold, ff_hot, column13 | met |
+| ota_gain (project) | at least 72 dB | 117.9, 118.3, 109.5 dB | headroom deck inside the model bench, tt, ss_cold, ff_hot, column13 | met |
+| overload_recovery (project) | within 1 LSB | 0, 0, 0 | overload, tt, ss_cold, ff_hot, column13 | met |
+| powerup_calibration (project) | within 0.5 LSB | 0, 0, 0 (both ramps) | powerup, tt, ss_cold, ff_hot, column13 | met |
+| span_margin_sigma (goal) | at least 4 | 5.67 | (least pedestal - 1) / offset sigma in LSB, column13 | met |
+| inl | at most 1 LSB | 0.050, 0.047, 0.058 LSB | model, tt, ss_cold, ff_hot, column13 | met |
+| model_agreement | at most 2 LSB | 0, 0, 1 LSB | model and transistors, tt, ss_cold, ff_hot, column13 | met |
+| model_pedestal (project) | at least 44 LSB | 66 | pedestal, tt, column13 | met |
+| fine_top (project) | 242.3 to 247.7 LSB | 244 | modes_top, 64 clocks, 2.1 K after a 0 K calibration, tt, column13 | met |
+| wide_top (project) | 243.8 to 249.2 LSB | 246 | modes_top, 16 clocks, 7.1 K after a 0 K calibration, tt, column13 | met |
+| modes_top_clipped (project) | no clamped end | 0 | modes_top, tt, column13 | met |
+| modes_top_stale (project) | no mode_stale | 0 | modes_top, tt, column13 | met |
+| headroom_wide (project) | at most 0.5 % | 0.209 % at -40 C, 0.347 % at 125 C | headroom extracted, 1.9 uA for 16 clocks, ss_cold, column13 | met |
+| headroom_wide_step_pct (goal) | at most 0.25 % | 0.235 % at -40 C, 0.268 % at 125 C | as headroom_wide, column13 | missed, pending |
+| headroom_wide_other_pct (goal) | at most 0.2 % | 0.026 % at -40 C, 0.079 % at 125 C | as headroom_wide, column13 | met |
+| noise_64_clock_ratio (goal) | at most 0.75 | 0.745 (4.69 mK against 6.29 mK) | noise, tt, column13 | met |
+| logic_bench | no failure | 0 of 652,070 checks | logic, Verilator, every mode, column13 | met |
+| logic_reset | no unknown output | 0 | logic, Icarus, column13 | met |
+| setup_slack | at least 0 ns | 9.82 ns (slow corner) | flow, slow and fast, 5 % derate, column13 | met |
+| hold_slack | at least 0 ns | 0.147 ns (fast corner) | flow, slow and fast, 5 % derate, column13 | met |
+| route_violations | none | 0 | flow, column13 | met |
+| logic_power (stretch) | none | 26.7 uW | flow, tt, simulated activity, column13 | printed |
+| column_power_uw (goal) | at most 180 uW | 113.5 uW | column and flow, tt, column13 | met |
 
 The same run gives these codes, with power over whole conversions. The calibration conversion and the one
 near the first decision give raw counts; the others are calibrated. Before the comparator was strobed, run
 column8 read the same codes within 1 LSB (0.5 K at ss_cold 32, 2 K at ff_hot 118, 4 K at tt 248) and an
 analog power of 87.9, 56.8 and 145.3 uW; the latch now idles outside de-integration. The pedestal did not
-move (69, 85 and 56 in both runs), so the calibration has nothing new to remove. Run column11 gave every
+move (69, 85 and 56 in both runs), so the calibration has nothing new to remove. Run column13 gave every
 code and power of column9.
 
 | Corner | Calibration | Near first decision | 0.5 K | 2 K | 3.5 K | 0 K | 4 K | Power |
@@ -95,8 +94,26 @@ code and power of column9.
 | ss_cold | 85 | 2 | 31 | 118 | 214 | 4 | 248 | 56.0 uW |
 | ff_hot | 56 | 2 | 31 | 117 | 213 | 4 | 247 | 143.5 uW |
 
+The mode staircases run at every corner through `make corners` (bench/corners/corners.toml, run corners2 on
+the design of aca059d, SIGNOFF PASS), outside CI, since the two benches cost 1,249 core-seconds at tt and took
+a two-core CI run 2.4 minutes over its budget (run column12, CI time below). CI keeps the logic bench's
+modes and, on transistors, one calibration and the conversion at the top of the span in each mode
+(modes_top, rows above). The staircases' rows, each from corners2:
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| fine_step_1k (project) | 54.3 to 58.3 LSB | 56 | tt | met |
+| fine_step_2k_typical (project) | 172.2 to 176.2 LSB | 173 | tt | met |
+| fine_step_2k (project) | 170.2 to 178.2 LSB | 173, 174, 173 | tt, ss_cold, ff_hot | met |
+| fine_clipped (project) | no clamped end | 0, 0, 0 | tt, ss_cold, ff_hot | met |
+| wide_step_3k5 (project) | 89 to 94 LSB | 91 | tt | met |
+| wide_step_7k_typical (project) | 222 to 227 LSB | 224 | tt | met |
+| wide_step_7k (project) | 219.5 to 229.5 LSB | 224, 224, 223 | tt, ss_cold, ff_hot | met |
+| wide_clipped (project) | no clamped end | 0, 0, 0 | tt, ss_cold, ff_hot | met |
+
 The mode benches calibrate at 0 K in their own mode and convert at 0 K, across the staircase and at the top
-of the span (tt from column11, ss_cold and ff_hot from corners1, `make corners` on the same design):
+of the span (run corners2; runs column11 at tt and corners1 at ss_cold and ff_hot, when the staircases still
+ran in CI, gave the same codes):
 
 | Mode | Corner | Calibration | 0 K | 0.5 K | 1 or 3.5 K | 2 or 7 K | 2.1 or 7.1 K | Steps from 0.5 K |
 |---|---|---|---|---|---|---|---|---|
@@ -114,7 +131,7 @@ doubles while the pedestal does not, so a column about three sigma low would end
 the first decision; that mode is meant for trimmed columns (doc/datasheet.md).
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column11) is made of the bolometer pair
+ff_hot), which the calibration removes. The noise estimate at tt (run column13) is made of the bolometer pair
 (2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
 preamplifier's pole (2.83 mK), the comparator with its latch (1.27 mK, the latch alone 0.87 mK), the threshold
 source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK). The kit's
@@ -126,10 +143,10 @@ flicker noise grows with the window.
 
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
-read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core7), so the step term at 125 C
+read 0.171 % and 0.030 % at -40 C and 0.210 % and 0.077 % at 125 C (run core9), so the step term at 125 C
 stands 0.01 % over its budget while the row holds. In the 16-clock mode the same charges are a larger share of
 the 0.8 us charge. At 1.9 uA for 16 clocks (the 16-clock mode's 7 K current) the terms read 0.235 % and 0.026 %
-at -40 C and 0.268 % and 0.079 % at 125 C (run column11), against about 0.25 % for the junction step and 0.2 %
+at -40 C and 0.268 % and 0.079 % at 125 C (run column13), against about 0.25 % for the junction step and 0.2 %
 for the switch-edge window in 0.8 us, and the charge error 0.209 % and 0.347 % against 0.5 %. The step goal is
 missed and pending; doc/failures/wide-mode-junction-step.md gives its cause and the wider gates that made it
 worse. The headroom bench no longer runs at tt and ff_hot, where
@@ -137,18 +154,18 @@ the row does not apply.
 
 In de-integration the OTA loop's phase comes within 14.1 to 18.3 deg of -180 deg below its crossover (at tt near
 0.09 MHz, where a scratch rerun of ota_loop of 2026-12-23, not kept, read a loop gain of 54 dB), against 62.6 to 72.6 deg in reset and
-while integrating (ota_loop, phase_clearance_*_deg, five corners, core7). The overload bench shows that an over-range conversion
+while integrating (ota_loop, phase_clearance_*_deg, five corners, core9). The overload bench shows that an over-range conversion
 that runs to the 511 count does not disturb the next: its 2 K code equals the one before it at every corner
-(122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column11).
+(122, 138 and 108 at tt, ss_cold and ff_hot with S = 65, run column13).
 
 After a supply ramp of 1 us the threshold settles within 0.5 LSB in 10.5, 12.0 and 9.4 us at tt, ss_cold and
 ff_hot (1.4 to 2.2 us after a 100 us ramp), so the datasheet's 20 us wait before the first calibration leaves
-8 us in hand (powerup, run column11). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
+8 us in hand (powerup, run column13). The start-up branch's weak pull-up keeps drawing 0.42 uA at tt, 0.23 uA
 at ss_cold and 0.64 uA at ff_hot once the bias runs (read from the startup bench's extracted bias block at
 20 us, scratch runs of 2026-12-23 in build/sim-startup-core-*, not kept).
 
 The drawn core covers 36,694 um2: ota 15,850, integrator 11,887, mirror 6,615 and bias 2,342 um2 (lvs,
-run core7). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
+run core9). The four cells are drawn apart and not yet joined into one layout, so the wires between them are
 not drawn. design/column.spice holds an estimate of every wire between the cells, and design/comparator.spice
 one of every net inside the comparator, sized from a stack of the cells 155 um wide at 0.15 fF/um; the
 headroom, ota_loop and startup benches carry the same loads on the nets they hold.
@@ -158,29 +175,27 @@ headroom, ota_loop and startup benches carry the same loads on the nets they hol
 A machine of this project, and so its CI, may have only two cores, and a CI run longer than 120 minutes does
 not land; with the integration-time modes the budget is 95 minutes. `.ci/run` prints its wall time and its
 core-minutes (the user and system time of every process it waited for, from bash's `times`) as its last line.
-The run that gave column11 and core7, `taskset -c 0,1 bash .ci/run` on a clean clone of cfd2a6e with an empty
-HOME and ../shared beside it, took 92.5 minutes (5,547 s) and printed 178.3 core-minutes; core.toml ended
-SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. The same command on a clean clone of
-d342583 (three small refactors of the readers since cfd2a6e, runs column12 and core8, 2026-12-24, with nothing
-else running on the machine) took 97.4 minutes (5,842 s) and printed 189.3 core-minutes, with every figure of
-both reports equal to column11 and core7 and the same verdicts. That run is 2.4 minutes over the 95-minute
-budget and 22.6 minutes under the 120-minute limit. The mode benches still run in CI at tt; moving them to
-`make corners` and keeping one transistor conversion in each mode in CI is the planned way back under the
-budget, not yet made. Before the modes, the same command on a clean clone of c445dc5 took
-64.7 minutes (3,884 s) and 123.0 core-minutes (runs column9 and core5), and on a clean clone of cc39298 62.5
-minutes (3,748 s) and 118.8 core-minutes (runs column10 and core6), both configurations SIGNOFF PASS. Before
-the cost work, the same command on a clean clone of 284ebf2 took 2 h 20 min and 274 core-minutes and failed,
-because the column deck at ss_cold ran past signoff's 30-minute time-out while it shared two cores with up to
-seven other ngspice runs.
-
-| Part | column9, core5 | column10, core6 | column11, core7 | column12, core8 |
+The run that gave column13 and core9, `taskset -c 0,1 bash .ci/run` on a clean clone of aca059d with an empty
+HOME and ../shared beside it (2026-12-24), took 67.0 minutes (4,022 s) and printed 128.7 core-minutes;
+core.toml ended SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. The same command took 92.5
+minutes (5,547 s, 178.3 core-minutes) on a clean clone of cfd2a6e (runs column11 and core7) and 97.4 minutes
+(5,842 s, 189.3 core-minutes) on d342583 (runs column12 and core8, three small refactors of the readers since
+cfd2a6e, the same figures), while the modes_fine and modes_wide staircases ran in CI at tt; the second was 2.4
+minutes over the modes' 95-minute budget. The staircases now run at every corner through `make corners`, and
+CI keeps the logic bench's modes and modes_top, one calibration and the top of the span in each mode (368
+core-seconds at tt against 665 and 584). The column configuration took 3,722 s in column13 against 5,149 s
+in column11, 1,427 s less, where the removed benches account for about 440 s of two-core time; the rest was
+not traced, as the earlier runs were not timed bench by bench (below). During column13, three other
+simulations ran on cores 4 to 6 of the eight-core machine, outside the run's two cores. Before the modes, the
+same command on a clean clone of c445dc5 took
+| Part | column9, core5 | column10, core6 | column11, core7 | column12, core8 | column13, core9 |
 |---|---|---|---|---|
-| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s | 68 s |
-| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s | 5,203 s |
-| column.toml, faults group | 262 s | 236 s | 321 s | 287 s |
-| column.toml in all | 3,575 s | 3,475 s | 5,149 s | 5,491 s |
-| core.toml in all, after column.toml | 259 s | 228 s | 324 s | 283 s |
-| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes | 5,842 s (97.4 min), 189.3 core-minutes |
+| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s | 68 s | 51 s |
+| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s | 5,203 s | 3,452 s |
+| column.toml, faults group | 262 s | 236 s | 321 s | 287 s | 269 s |
+| column.toml in all | 3,575 s | 3,475 s | 5,149 s | 5,491 s | 3,722 s |
+| core.toml in all, after column.toml | 259 s | 228 s | 324 s | 283 s | 249 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes | 5,842 s (97.4 min), 189.3 core-minutes | 4,022 s (67.0 min), 128.7 core-minutes |
 
 By their cost runs the mode benches, the 16-clock headroom case and the longer logic bench with its third
 fault account for about 1,500 of the 3,570 core-seconds that column11 added to column10. The rest was not
@@ -198,8 +213,9 @@ beside two other simulations, so the two columns compare only roughly.
 | Bench | core-seconds at tt | before | runs in CI |
 |---|---|---|---|
 | column | 587 (ss_cold 581, ff_hot 509); 614 with the modes' logic | 1,146 | tt, ss_cold, ff_hot |
-| modes_fine | 665 | | tt; ss_cold and ff_hot in `make corners` |
-| modes_wide | 584 | | tt; ss_cold and ff_hot in `make corners` |
+| modes_top | 368 | | tt |
+| modes_fine | 665 | | none; tt, ss_cold and ff_hot in `make corners` |
+| modes_wide | 584 | | none; tt, ss_cold and ff_hot in `make corners` |
 | model | 538 | 1,117 | tt, ss_cold, ff_hot |
 | overload | 470 | 813 | tt, ss_cold, ff_hot |
 | powerup (two ramps) | 257 | 685 | tt, ss_cold, ff_hot |
@@ -358,9 +374,10 @@ applies to a copy of the project, and each must turn a passing row into a failin
 | strobe_enable_late | the strobe's clock gate enabled from the registered deintegrate rather than the next phase, so the first strobe pulse comes one clock late and the held decision is counted | logic_bench |
 | mode_read_live | the end of integration compares the count with the mode input itself rather than the mode sampled with start | logic_bench |
 
-`make corners` runs the mode benches at ss_cold and ff_hot through bench/corners/corners.toml, outside CI, with
-rows on the 2 K step of the 64-clock mode (within 4 LSB of 174.2), the 7 K step of the 16-clock mode (within 5
-LSB of 224.5) and no clamp at either end; the Results record its run. `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
+`make corners` runs the mode staircases at tt, ss_cold and ff_hot through bench/corners/corners.toml, outside
+CI, with rows on the 2 K step of the 64-clock mode (within 2 LSB of 174.2 at tt and 4 LSB at every corner), its
+1 K step, the 3.5 K and 7 K steps of the 16-clock mode (within 2.5 and 5 LSB of 224.5) and no clamp at either
+end; the Results record its run. In CI the modes are held by the logic bench and by modes_top at tt. `make crossings` runs the blocks' short benches at five crossings of the specification's ranges and the
 pedestal at tt from -40 C to 125 C, outside CI; doc/crossings.md records each run.
 
 ## Use

@@ -91,7 +91,7 @@ on the mirror ratio. The span and the resolution trade against each other.
 | 10 | 16 clocks, 0.8 us | 4 + 128 dI / 1 uA | 0 to 7.1 K | 26.9 LSB/K | 94 clocks, 4.7 us | 336 clocks, 16.8 us (7.1 K) | 9.63 mK |
 
 Conversion times are counted from the edge that samples start with the typical pedestal (N = 69) and the
-typical codes of run column11. The noise is the estimate of the noise bench at tt (run column11), in which the
+typical codes of run column13. The noise is the estimate of the noise bench at tt (run column13), in which the
 terms fixed in LSB are divided by each mode's slope and the bolometer, OTA and switch noise is integrated over
 each mode's window.
 
@@ -134,12 +134,12 @@ comparator is a schematic and the other blocks are extracted.
 
 | Corner | Ramp | Threshold settling | First less late calibration | Raw count | Run |
 |---|---|---|---|---|---|
-| tt | 1 us | 10.49 us | 0 LSB | 69 | column11 |
-| tt | 100 us | 1.78 us | 0 LSB | 69 | column11 |
-| ss_cold | 1 us | 11.97 us | 0 LSB | 85 | column11 |
-| ss_cold | 100 us | 2.25 us | 0 LSB | 85 | column11 |
-| ff_hot | 1 us | 9.43 us | 0 LSB | 56 | column11 |
-| ff_hot | 100 us | 1.42 us | 0 LSB | 56 | column11 |
+| tt | 1 us | 10.49 us | 0 LSB | 69 | column13 |
+| tt | 100 us | 1.78 us | 0 LSB | 69 | column13 |
+| ss_cold | 1 us | 11.97 us | 0 LSB | 85 | column13 |
+| ss_cold | 100 us | 2.25 us | 0 LSB | 85 | column13 |
+| ff_hot | 1 us | 9.43 us | 0 LSB | 56 | column13 |
+| ff_hot | 100 us | 1.42 us | 0 LSB | 56 | column13 |
 
 The corner-worst settling, 11.97 us after a 1 us ramp at ss_cold, leaves 8 us of the wait in hand. In a
 scratch copy with the wait cut to 2 us, the first calibration after a 1 us ramp at tt read 65 against 69
@@ -150,50 +150,50 @@ scratch copy with the wait cut to 2 us, the first calibration after a 1 us ramp 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 125 C, low). Minimum and maximum are taken over those three corners unless a condition is given. The
 source says whether a figure comes from the extracted layout of the drawn core, from the schematic, from the
-model or from the routed logic. Runs column11 and core7 are `signoff run` on signoff/column.toml and
-signoff/core.toml inside one `.ci/run` of 2026-12-24, pinned to two cores. In column11 the OTA, integrator, mirror and bias are
+model or from the routed logic. Runs column13 and core9 are `signoff run` on signoff/column.toml and
+signoff/core.toml inside one `.ci/run` of 2026-12-24, pinned to two cores. In column13 the OTA, integrator, mirror and bias are
 extracted, the comparator is a schematic, and the wires between the cells are estimates.
-Run corners1 is `make corners` on the same design (bench/corners/corners.toml, the mode benches at ss_cold
-and ff_hot, 2026-12-24); the mode rows take their typical figure from column11 and the others from corners1.
+Run corners2 is `make corners` on the same design (bench/corners/corners.toml, the mode staircases at every
+corner, outside CI, 2026-12-24); the 64- and 16-clock rows come from it.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | resolution | | | 8 | | bits | | |
 | raw count | | 1 | | 511 | | | |
-| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 86 | 87 | 87 | LSB | column, transistors, core extracted | column11 |
-| 3.5 K step | ideal 182.9 | 182 | 182 | 183 | LSB | column, transistors, core extracted | column11 |
-| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 247 | 4 / 248 | | column, transistors, core extracted | column11 |
-| pedestal, raw count at 0 K | | 56 | 69 | 85 | LSB | column, transistors, core extracted | column11 |
-| raw count of the conversion near the first decision | set to end at 2 or 3 | 2 | 2 | 2 | | column, transistors, core extracted | column11 |
-| departure of out from a smooth ramp while integrating | comparator held | 37.4 | 40.5 | 46.7 | uV | column, transistors, core extracted | column11 |
-| 64-clock 1 K step (code at 1 K less code at 0.5 K) | ideal 56.3 | 56 | 56 | 56 | LSB | modes_fine, transistors, core extracted | column11, corners1 |
-| 64-clock 2 K step | ideal 174.2 | 173 | 173 | 174 | LSB | modes_fine, transistors, core extracted | column11, corners1 |
-| 64-clock calibrated code at 0 K / 2.1 K | after a 64-clock calibration | 4 / 244 | 4 / 244 | 4 / 244 | | modes_fine, transistors, core extracted | column11, corners1 |
-| 16-clock 3.5 K step | ideal 91.5 | 91 | 91 | 92 | LSB | modes_wide, transistors, core extracted | column11, corners1 |
-| 16-clock 7 K step | ideal 224.5 | 223 | 224 | 224 | LSB | modes_wide, transistors, core extracted | column11, corners1 |
-| 16-clock calibrated code at 0 K / 7.1 K | after a 16-clock calibration | 4 / 245 | 4 / 246 | 4 / 246 | | modes_wide, transistors, core extracted | column11, corners1 |
-| INL over 0 to 4 K | 1 mK steps | 0.047 | 0.050 | 0.058 | LSB | model | column11 |
-| model against transistors, 2 K step | | 0 | 0 | 1 | LSB | model and transistors | column11 |
-| gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core7 |
-| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column11 |
-| offset before calibration, sigma | 30 samples, tt | | 0.180 | | K | offset, schematic comparator, core extracted | column11 |
-| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.144 | 0.157 | K | model | column11 |
-| residual offset after calibration, sigma | 1,000 model columns | 0.31 | 0.32 | 0.32 | LSB | model | column11 |
-| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.29 | | mK rms | noise | column11 |
-| headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.141 | | 0.287 | % | headroom, extracted | core7 |
-| headroom charge error, 1.9 uA for 16 clocks | ss_cold, -40 C and 125 C | 0.209 | | 0.347 | % | headroom, extracted | column11 |
-| OTA phase margin | three states, five corners | 61.5 | | 71.8 | deg | ota_loop, extracted | core7 |
-| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom deck in the model bench | column11 |
-| overload recovery, 2 K after an 8 K conversion | | 0 | 0 | 0 | LSB | overload, transistors | column11 |
-| bias start-up, supply at 90 % to 5 % of final | five corners, every block on the bias lines | 3.81 | 3.90 | 4.02 | us | startup, extracted | core7 |
-| threshold settling after a 1 us supply ramp | within 0.5 LSB | 9.4 | 10.5 | 12.0 | us | powerup, transistors | column11 |
-| first calibration less a late one | 20 us wait, 1 us and 100 us ramps | 0 | 0 | 0 | LSB | powerup, transistors | column11 |
-| analog power, whole conversions | bolometer current excluded | 56.0 | 86.8 | 143.5 | uW | column | column11 |
-| logic power | 20 MHz, back-to-back conversions, tt | | 26.7 | | uW | routed logic, simulated activity | column11 |
-| column power, analog and logic | tt | | 113.5 | | uW | column and flow | column11 |
-| logic setup slack | 20 MHz, slow and fast, 5 % derate, comp from strobe's falling edge | 9.82 | | | ns | routed logic | column11 |
-| logic hold slack | slow and fast, 5 % derate | 0.147 | | | ns | routed logic | column11 |
-| drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core7 |
+| 2 K step (code at 2 K less code at 0.5 K) | ideal 87.1 | 86 | 87 | 87 | LSB | column, transistors, core extracted | column13 |
+| 3.5 K step | ideal 182.9 | 182 | 182 | 183 | LSB | column, transistors, core extracted | column13 |
+| calibrated code at 0 K / 4 K | after calibration | 4 / 247 | 4 / 247 | 4 / 248 | | column, transistors, core extracted | column13 |
+| pedestal, raw count at 0 K | | 56 | 69 | 85 | LSB | column, transistors, core extracted | column13 |
+| raw count of the conversion near the first decision | set to end at 2 or 3 | 2 | 2 | 2 | | column, transistors, core extracted | column13 |
+| departure of out from a smooth ramp while integrating | comparator held | 37.4 | 40.5 | 46.7 | uV | column, transistors, core extracted | column13 |
+| 64-clock 1 K step (code at 1 K less code at 0.5 K) | ideal 56.3 | 56 | 56 | 56 | LSB | modes_fine, transistors, core extracted | corners2 |
+| 64-clock 2 K step | ideal 174.2 | 173 | 173 | 174 | LSB | modes_fine, transistors, core extracted | corners2 |
+| 64-clock calibrated code at 0 K / 2.1 K | after a 64-clock calibration | 4 / 244 | 4 / 244 | 4 / 244 | | modes_fine, transistors, core extracted | corners2 |
+| 16-clock 3.5 K step | ideal 91.5 | 91 | 91 | 92 | LSB | modes_wide, transistors, core extracted | corners2 |
+| 16-clock 7 K step | ideal 224.5 | 223 | 224 | 224 | LSB | modes_wide, transistors, core extracted | corners2 |
+| 16-clock calibrated code at 0 K / 7.1 K | after a 16-clock calibration | 4 / 245 | 4 / 246 | 4 / 246 | | modes_wide, transistors, core extracted | corners2 |
+| INL over 0 to 4 K | 1 mK steps | 0.047 | 0.050 | 0.058 | LSB | model | column13 |
+| model against transistors, 2 K step | | 0 | 0 | 1 | LSB | model and transistors | column13 |
+| gain mismatch, sigma of the mirror ratio | 30 samples | 0.322 | 0.375 | 0.429 | % | mirror, extracted | core9 |
+| column gain sigma | 1,000 model columns | 0.385 | 0.436 | 0.489 | % | model | column13 |
+| offset before calibration, sigma | 30 samples, tt | | 0.180 | | K | offset, schematic comparator, core extracted | column13 |
+| offset before calibration, sigma | 1,000 model columns | 0.136 | 0.144 | 0.157 | K | model | column13 |
+| residual offset after calibration, sigma | 1,000 model columns | 0.31 | 0.32 | 0.32 | LSB | model | column13 |
+| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.29 | | mK rms | noise | column13 |
+| headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.141 | | 0.287 | % | headroom, extracted | core9 |
+| headroom charge error, 1.9 uA for 16 clocks | ss_cold, -40 C and 125 C | 0.209 | | 0.347 | % | headroom, extracted | column13 |
+| OTA phase margin | three states, five corners | 61.5 | | 71.8 | deg | ota_loop, extracted | core9 |
+| OTA gain, output 0.45 to 1.0 V | | 109.5 | 117.9 | 118.3 | dB | headroom deck in the model bench | column13 |
+| overload recovery, 2 K after an 8 K conversion | | 0 | 0 | 0 | LSB | overload, transistors | column13 |
+| bias start-up, supply at 90 % to 5 % of final | five corners, every block on the bias lines | 3.81 | 3.90 | 4.02 | us | startup, extracted | core9 |
+| threshold settling after a 1 us supply ramp | within 0.5 LSB | 9.4 | 10.5 | 12.0 | us | powerup, transistors | column13 |
+| first calibration less a late one | 20 us wait, 1 us and 100 us ramps | 0 | 0 | 0 | LSB | powerup, transistors | column13 |
+| analog power, whole conversions | bolometer current excluded | 56.0 | 86.8 | 143.5 | uW | column | column13 |
+| logic power | 20 MHz, back-to-back conversions, tt | | 26.7 | | uW | routed logic, simulated activity | column13 |
+| column power, analog and logic | tt | | 113.5 | | uW | column and flow | column13 |
+| logic setup slack | 20 MHz, slow and fast, 5 % derate, comp from strobe's falling edge | 9.82 | | | ns | routed logic | column13 |
+| logic hold slack | slow and fast, 5 % derate | 0.147 | | | ns | routed logic | column13 |
+| drawn core area | ota, integrator, mirror, bias | | 36,694 | | um2 | layout | core9 |
 
 The specification holds the 2 K step within 2 LSB of 87.1 at typical and the 3.5 K step within 4 LSB of 182.9
 at every corner, the gain mismatch to 0.8 %, the headroom charge error to 0.5 %, the noise to 8 mK, the INL to
@@ -209,8 +209,8 @@ conversions of the column bench.
 ![code against detector temperature in each mode](datasheet_modes.png)
 
 The ideal transfer of each integration time with the transistor conversions of the column bench (32 clocks)
-and of the modes_fine and modes_wide benches (64 and 16 clocks), each calibrated at 0 K in its own mode, at tt
-(run column11) and at ss_cold and ff_hot (column11 for 32 clocks, corners1 for the others).
+and of the modes_fine and modes_wide benches (64 and 16 clocks), each calibrated at 0 K in its own mode, at tt,
+ss_cold and ff_hot (run column13 for 32 clocks, corners2 for the others).
 
 ![INL](datasheet_inl.png)
 
