@@ -213,7 +213,7 @@ beside two other simulations, so the two columns compare only roughly.
 | Bench | core-seconds at tt | before | runs in CI |
 |---|---|---|---|
 | column | 587 (ss_cold 581, ff_hot 509); 614 with the modes' logic | 1,146 | tt, ss_cold, ff_hot |
-| modes_top | 368 | | tt |
+| modes_top | 368 (cost run build/cost-modes_top, alone beside two other simulations) | | tt |
 | modes_fine | 665 | | none; tt, ss_cold and ff_hot in `make corners` |
 | modes_wide | 584 | | none; tt, ss_cold and ff_hot in `make corners` |
 | model | 538 | 1,117 | tt, ss_cold, ff_hot |
@@ -314,8 +314,9 @@ corners and at two crossings where a block once missed a row.
 | Bench | What it does | Figures |
 |---|---|---|
 | column | whole column with the logic in d_cosim, kit buf_2 cells between the logic and the switches and on strobe, a calibration conversion at 0 K, a conversion whose input brings the integrated level just over the threshold (raw count 1 to 3), then conversions at 0.5, 2, 3.5, 0 and 4 K; kickback_uv is the largest departure of out from a parabola fitted to each integration window, two clocks in from each end | count_0k, first_count, step_2k, step_3k5, code_0k, code_4k, clipped, power_uw, kickback_uv |
-| modes_fine | whole column as in the column bench in the 64-clock mode: a calibration at 0 K, then 0, 0.5, 1, 2 and 2.1 K (the top of the span) | count_0k, step_1k, step_2k, code_0k, code_top, clipped, stale |
-| modes_wide | the same in the 16-clock mode: a calibration at 0 K, then 0, 0.5, 3.5, 7 and 7.1 K | count_0k, step_3k5, step_7k, code_0k, code_top, clipped, stale |
+| modes_top | whole column as in the column bench: a 64-clock calibration at 0 K and a 64-clock conversion at 2.1 K, then a 16-clock calibration at 0 K and a 16-clock conversion at 7.1 K (the top of each span) | fine_top, wide_top, clipped, stale |
+| modes_fine | in `make corners` only: whole column as in the column bench in the 64-clock mode, a calibration at 0 K, then 0, 0.5, 1, 2 and 2.1 K (the top of the span) | count_0k, step_1k, step_2k, code_0k, code_top, clipped, stale |
+| modes_wide | in `make corners` only: the same in the 16-clock mode, a calibration at 0 K, then 0, 0.5, 3.5, 7 and 7.1 K | count_0k, step_3k5, step_7k, code_0k, code_top, clipped, stale |
 | mirror | mirror and bias, output held at vcm through its steering gate | ratio |
 | headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks (or, with its parameters, 1.9 uA for 16 clocks), then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz, phase_clearance_*_deg (least distance from -180 deg below crossover) |
@@ -339,7 +340,7 @@ The model (sigil_ramp/model.py, doc/model.md) follows a conversion from detector
 the OTA's finite gain against output level, its offset, the headroom term, the mirror ratio, the comparator's
 trip level, delay and noise, the late count and the output register. Its bench takes every parameter from
 block runs at the same corner and compares its 2 K step with the transistors'. At tt, ss_cold and ff_hot
-(run column11), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
+(run column13), 1,000 model columns give a gain sigma of 0.436, 0.489 and 0.385 %, an offset sigma before
 calibration of 0.144, 0.157 and 0.136 K, and a residual offset after calibration of 0.32, 0.32 and 0.31 LSB
 sigma. The model's pedestal is 66, 84 and 53 LSB against 69, 85 and 56 from the column bench, which also
 holds the charge that the switches inject.
