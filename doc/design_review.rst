@@ -169,7 +169,7 @@ what will cover it.
      - The noise at the decision is weighted by the preamplifier's own pole, which the latch sees. The
        compensation grew to 13.5 pF once drawn.
      - noise, ota_stability, staircase at every corner.
-     - noise 6.29 mK (run column8), least margin 61.5 deg at a crossing and 64.7 deg at the corners (run core4)
+     - noise as RV2-10, least margin 61.5 deg at a crossing and 64.7 deg at the corners (run core4)
    * - RV-6
      - The review table said the plan was reviewed by reviewers with no part in it, which reads as people.
      - Misstates what was done.
@@ -280,7 +280,7 @@ what will cover it.
      - The noise bench prints a note saying so, the datasheet says so, and the goal noise_with_flicker_room_mk
        holds the estimate at most 7.2 mK.
      - noise at tt.
-     - met; 6.29 mK (run column8)
+     - met; see RV2-10
    * - RV2-8
      - The column spends about 33.8 pF of MIM and its cells are 116 to 155 um wide, so 64 columns cannot sit at
        an array's pitch.
@@ -298,6 +298,12 @@ what will cover it.
      - overload at tt, ss_cold and ff_hot; ota_loop at every corner.
      - fixed; 0 LSB at tt, ss_cold and ff_hot (run column8), clearance in de-integration 14.1 to 18.3 deg
        at five corners (run core4)
+   * - RV2-10
+     - The noise bench left out the OTA's noise held on the sense load when reset ends.
+     - Eats a margin.
+     - The OTA's noise is followed through reset, integration and decision, with phase.
+     - noise; tests/test_noise.py.
+     - fixed; 6.87 mK (run noise1)
    * - RV3-1
      - A machine, and so CI, may have two cores, and a CI run over 120 minutes does not land. Pinned to two
        cores, `.ci/run` of 284ebf2 took 2 h 20 min (274 core-minutes) and failed: the column deck at ss_cold

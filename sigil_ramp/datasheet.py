@@ -10,8 +10,11 @@ from . import model, model_bench, modes, waveform
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 KELVIN_POINTS = {"0p5k": 0.5, "2k": 2.0, "3k5": 3.5, "0k": 0.0, "4k": 4.0}
-NOISE_TERMS = ("bolometer_mk", "ota_and_switches_mk", "sampling_mk", "comparator_mk", "threshold_mk",
-               "mirror_mk", "reset_ktc_mk")
+# the terms that add in quadrature to noise_mk
+NOISE_TERMS = ("bolometer_mk", "ota_mk", "other_devices_mk", "comparator_mk", "threshold_mk", "mirror_mk",
+               "reset_ktc_mk")
+# the OTA's term seen at each instant alone; one source, so they do not add in quadrature
+OTA_PARTS = ("ota_reset_level_mk", "ota_integration_mk", "ota_decision_mk")
 
 
 def printed_figures(path):
@@ -109,12 +112,17 @@ def linearity(folder, label, parameters):
 
 def noise(run, folder, label):
     figures = printed_figures(os.path.join(run, "spec", "noise", "tt", "command.log"))
-    values = [figures[name] for name in NOISE_TERMS]
-    names = [name.removesuffix("_mk").replace("_", " ") for name in NOISE_TERMS]
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.barh(names[::-1], values[::-1], color="tab:blue")
+    rows = []
+    for name in NOISE_TERMS:
+        rows.append((name.removesuffix("_mk").replace("_", " "), figures[name], "tab:blue"))
+        if name == "ota_mk":
+            rows += [("  " + part.removeprefix("ota_").removesuffix("_mk").replace("_", " ") + " alone",
+                      figures[part], "tab:gray") for part in OTA_PARTS]
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.barh([row[0] for row in rows[::-1]], [row[1] for row in rows[::-1]], color=[row[2] for row in rows[::-1]])
     axis.set_xlabel("input-referred noise (mK rms), estimate from .noise at tt")
-    axis.set_title(f"total {figures['noise_mk']:.2f} mK rms", fontsize=9)
+    axis.set_title(f"total {figures['noise_mk']:.2f} mK rms\ngray: the OTA's noise at each instant alone "
+                   "(one source, not added in quadrature)", fontsize=8)
     axis.grid(alpha=0.3, axis="x")
     save(figure, folder, "datasheet_noise.png", label)
 
@@ -141,7 +149,11 @@ def main():
     parser.add_argument("--corners-run", default="build/signoff/corners",
                         help="signoff run folder of bench/corners/corners.toml, for the modes at ss_cold and ff_hot")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--only", choices=["noise"], help="redraw one plot, from a run that holds its bench")
     arguments = parser.parse_args()
+    if arguments.only == "noise":
+        noise(arguments.run, arguments.out, arguments.label)
+        return
     loaded = {corner: model_bench.load(os.path.join(arguments.run, "spec", "model", corner, "parameters.json"))
               for corner in CORNERS}
     parameters = {corner: value[0] for corner, value in loaded.items()}

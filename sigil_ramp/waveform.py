@@ -45,6 +45,61 @@ def read(path, columns=None, min_rows=2):
     return table
 
 
+def read_raw(path, min_points=2):
+    """Read an ngspice rawfile of one real plot in binary form (ngspice's write with filetype=binary)."""
+    if not os.path.exists(path):
+        raise WaveformError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise WaveformError(f"{path}: no binary section")
+    try:
+        lines = data[:at].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise WaveformError(f"{path}: unreadable header") from None
+    header = {}
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if key == "Variables":
+            variables = lines[number + 1:]
+            break
+        if not colon:
+            raise WaveformError(f"{path}:{number + 1}: unparsed header line")
+        header[key] = value.strip()
+    else:
+        raise WaveformError(f"{path}: no variable list")
+    if header.get("Flags") != "real":
+        raise WaveformError(f"{path}: flags '{header.get('Flags')}', expected real")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: no variable or point count") from None
+    if len(variables) != count:
+        raise WaveformError(f"{path}: {len(variables)} variables listed, header gives {count}")
+    names = []
+    for index, line in enumerate(variables):
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(index):
+            raise WaveformError(f"{path}: variable line '{line.strip()}' is not number {index}")
+        names.append(fields[1])
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a variable is listed twice")
+    if points < min_points:
+        raise WaveformError(f"{path}: {points} points")
+    body = data[at + len(marker):]
+    if len(body) != 8 * count * points:
+        raise WaveformError(f"{path}: {len(body)} bytes of data, {count} variables of {points} points need "
+                            f"{8 * count * points}")
+    # ngspice writes doubles in the machine's order, little-endian on the machines it runs on here
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: non-finite value")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def crossings(time, signal, level, direction):
     """Times where signal crosses level, rising (+1) or falling (-1), linearly interpolated."""
     above = signal > level

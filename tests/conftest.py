@@ -17,6 +17,20 @@ def write_record(path, columns):
     return str(path)
 
 
+def write_raw(path, columns, title="test"):
+    """An ngspice rawfile of one real plot in binary form, as ngspice's write gives it."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = [f"Title: {title}", "Date: Fri Dec 25 00:00:00  2026", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    data = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
+        handle.write(data.astype("<f8").tobytes())
+    return str(path)
+
+
 CLOCK_SECONDS = 50e-9
 
 

@@ -49,8 +49,8 @@ slack and power, the logic bench's checks), and column13 and core9 give every fi
 | gain_mismatch | sigma/mean at most 0.8 % | 0.375 %, 0.429 %, 0.322 % | mirror extracted, 30 samples, tt, ss_cold, ff_hot, core9 | met |
 | headroom | at most 0.5 % | 0.141 % at -40 C, 0.287 % at 125 C | headroom extracted, ss_cold, core9 | met |
 | headroom_crossing (project) | at most 0.5 % | 0.313 % | headroom extracted, ff 1.62 V 125 C low passives, core9 | met |
-| noise | at most 8 mK | 6.29 mK (estimate from .noise) | noise, tt, column13 | met |
-| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.29 mK | noise, tt, column13 | met |
+| noise | at most 8 mK | 6.87 mK (estimate from .noise) | noise, tt, noise1 | met |
+| noise_with_flicker_room_mk (goal) | at most 7.2 mK | 6.87 mK | noise, tt, noise1 | met |
 | offset (stretch) | sigma at most 0.2 K | 0.180 K | offset, 30 samples, tt, column13 | met |
 | ota_stability | at least 60 deg | 61.5 to 71.8 deg | ota_loop extracted, three states, five corners, core9 | met, least in reset at ss 1.62 V -40 C low passives |
 | bias_startup | at most 10 us | 3.81 to 4.02 us | startup extracted, with every block on the bias lines, five corners, core9 | met |
@@ -72,7 +72,7 @@ slack and power, the logic bench's checks), and column13 and core9 give every fi
 | headroom_wide (project) | at most 0.5 % | 0.209 % at -40 C, 0.347 % at 125 C | headroom extracted, 1.9 uA for 16 clocks, ss_cold, column13 | met |
 | headroom_wide_step_pct (goal) | at most 0.25 % | 0.235 % at -40 C, 0.268 % at 125 C | as headroom_wide, column13 | missed, pending |
 | headroom_wide_other_pct (goal) | at most 0.2 % | 0.026 % at -40 C, 0.079 % at 125 C | as headroom_wide, column13 | met |
-| noise_64_clock_ratio (goal) | at most 0.75 | 0.745 (4.69 mK against 6.29 mK) | noise, tt, column13 | met |
+| noise_64_clock_ratio (goal) | at most 0.75 | 0.696 (4.79 mK at 64 clocks) | noise, tt, noise1 | met |
 | logic_bench | no failure | 0 of 652,070 checks | logic, Verilator, every mode, column13 | met |
 | logic_reset | no unknown output | 0 | logic, Icarus, column13 | met |
 | setup_slack | at least 0 ns | 9.82 ns (slow corner) | flow, slow and fast, 5 % derate, column13 | met |
@@ -131,15 +131,23 @@ doubles while the pedestal does not, so a column about three sigma low would end
 the first decision; that mode is meant for trimmed columns (doc/datasheet.md).
 
 The pedestal follows the resistor and the capacitors over the corners (res and cap high at ss_cold, low at
-ff_hot), which the calibration removes. The noise estimate at tt (run column13) is made of the bolometer pair
-(2.14 mK), the OTA and switches during integration (4.80 mK), the OTA's output at the decision through the
-preamplifier's pole (2.83 mK), the comparator with its latch (1.27 mK, the latch alone 0.87 mK), the threshold
-source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43 mK). The kit's
+ff_hot), which the calibration removes. The noise estimate at tt (run noise1, `signoff sim signoff/column.toml
+noise --corner tt`) is made of the bolometer pair (2.14 mK), the OTA with its bias block (6.21 mK), the other
+devices of the front end over the integration window and at the decision (0.42 mK: the integrator's switches,
+the comparator's input, the bench's vcm source), the comparator with its latch (1.27 mK, the latch alone 0.87
+mK), the threshold source (0.78 mK), the mirror over the 4 K de-integration (1.24 mK) and the reset kT/C (0.43
+mK). The OTA holds the junction at its own noise in reset, while integrating and at the decision, so its noise
+is one source seen at three instants: the level it leaves on the junction (sense load, line and switches,
+2.459 times the integration capacitor in the bench's .ac run) when reset ends, the junction's level and
+current over the window, and the summing node with the sense load (2.019 times the capacitor) at the decision,
+through the preamplifier's pole. The bench follows one source in series with the OTA's input through the three
+and adds them with their phases: below about 200 kHz, the inverse of the 4.8 us from the end of reset to the
+decision, they cancel, and above it they add in power. Seen alone they read 3.32, 4.73 and 2.83 mK. The kit's
 res_high_po makes thermal noise only in ngspice, so the flicker noise of the threshold resistor and the
 preamplifier's loads is missing from the estimate; the goal above keeps 0.8 mK of the limit for it. Weighted
-for the other modes, the same runs give 9.63 mK at 16 clocks and 4.69 mK at 64 clocks, 0.745 of the 32-clock
-figure against the goal's 0.75: the OTA and switch term falls only from 4.80 to 4.08 mK at 64 clocks, since its
-flicker noise grows with the window.
+for the other modes, the same runs give 11.31 mK at 16 clocks and 4.79 mK at 64 clocks, 0.696 of the 32-clock
+figure against the goal's 0.75: the OTA term falls only from 6.21 to 4.42 mK at 64 clocks, since its flicker
+noise grows with the window.
 
 The headroom bench splits the charge error into the step term (the junction off its reset level) and the other
 terms (switch edges, leakage, the junction's own step, the window), each budgeted at 0.2 %. At ss_cold they
@@ -223,7 +231,7 @@ beside two other simulations, so the two columns compare only roughly.
 | pedestal | 243 | (in model) | tt, and once more in the threshold fault |
 | flow | 174 | 266 | once |
 | headroom | 151; the 16-clock case 135 for its two points at ss_cold | | the corners of its rows |
-| noise | 34 | 48 | tt |
+| noise | 37 (run noise1, alone) | 48 | tt |
 | startup | 30 | | the corners of its rows, and in the start-up fault |
 | mirror | 21 | | the corners of its rows |
 | logic | 15; 16 with the modes (652,070 checks) | 15 | once, and in the three logic faults |
@@ -321,7 +329,7 @@ corners and at two crossings where a block once missed a row.
 | headroom | bias, OTA and integrator, the comparator's input stage as kit devices, 1.2 uA for 32 clocks (or, with its parameters, 1.9 uA for 16 clocks), then 8 clocks of reset; OTA gain against output level (the least gain is read from the printed curve) | charge_error_pct, step_term_pct, other_terms_pct, reset_residue_lsb, ota_gain_db_min |
 | ota_loop | loop broken between the OTA output and the integrator, in reset, integrate and de-integrate | phase_margin_deg, unity_gain_mhz, phase_clearance_*_deg (least distance from -180 deg below crossover) |
 | startup | bias block from zero current with every block on its lines (ota, integrator and mirror, the comparator's tail and input stage as kit devices), supply, vcm and the bolometer biases ramped in 1 us and 100 us, controls as in reset | startup_us |
-| noise | .noise from 1 Hz in each phase, weighted by the integration and de-integration windows and, at the decision, by the preamplifier's transfer; the comparator with its latch and threshold source; the same runs weighted for the 16- and 64-clock modes | noise_mk and each contribution, noise_16_mk, noise_64_mk, noise_64_over_32 |
+| noise | .ac and .noise from 1 Hz in reset, integration, de-integration and at a decision, each device's noise kept; the OTA's and bias block's noise referred to a source in series with the OTA's input and followed through the level left when reset ends, the integration window and the decision (through the preamplifier's transfer), summed with phase; the other devices over the integration window and at the decision, the mirror over the de-integration window; the comparator with its latch and threshold source; the same runs weighted for the 16- and 64-clock modes | noise_mk and each contribution, ota_reset_level_mk, ota_integration_mk, ota_decision_mk, noise_16_mk, noise_64_mk, noise_64_over_32 |
 | offset | OTA reset level from an operating point and comparator threshold by bisection on the second decision after each operating point (12 runs of 100 ns a sample, doc/offset_methods.md), under mismatch, referred to the input | offset_k |
 | pedestal | the model bench's headroom, comparator trip and mirror runs at the corner, and the model's raw count at 0 K without comparator noise; the threshold fault's target | count_0k and the block figures |
 | model | block runs at the corner (OTA gain and offset, capacitance, headroom term, mirror ratio, comparator trip level, delay and noise, 30 mismatch seeds), the numpy model, and transistor conversions at 0.5 and 2 K, as many ngspice runs side by side as the cores signoff grants | inl_lsb, agreement_lsb, count_0k, ota_gain_db_min, gain_error_pct, fpn_* |

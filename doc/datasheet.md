@@ -86,14 +86,14 @@ on the mirror ratio. The span and the resolution trade against each other.
 
 | mode[1:0] | Integration | Ideal code | Span to code 248 | Slope at 0 K | Conversion at 0 K | At the top of the span | Noise |
 |---|---|---|---|---|---|---|---|
-| 00, 11 | 32 clocks, 1.6 us | 4 + 256 dI / 1 uA | 0 to 4.0 K | 53.8 LSB/K | 110 clocks, 5.5 us | 354 clocks, 17.7 us (4 K) | 6.29 mK |
-| 01 | 64 clocks, 3.2 us | 4 + 512 dI / 1 uA | 0 to 2.1 K | 107.5 LSB/K | 142 clocks, 7.1 us | 382 clocks, 19.1 us (2.1 K) | 4.69 mK |
-| 10 | 16 clocks, 0.8 us | 4 + 128 dI / 1 uA | 0 to 7.1 K | 26.9 LSB/K | 94 clocks, 4.7 us | 336 clocks, 16.8 us (7.1 K) | 9.63 mK |
+| 00, 11 | 32 clocks, 1.6 us | 4 + 256 dI / 1 uA | 0 to 4.0 K | 53.8 LSB/K | 110 clocks, 5.5 us | 354 clocks, 17.7 us (4 K) | 6.87 mK |
+| 01 | 64 clocks, 3.2 us | 4 + 512 dI / 1 uA | 0 to 2.1 K | 107.5 LSB/K | 142 clocks, 7.1 us | 382 clocks, 19.1 us (2.1 K) | 4.79 mK |
+| 10 | 16 clocks, 0.8 us | 4 + 128 dI / 1 uA | 0 to 7.1 K | 26.9 LSB/K | 94 clocks, 4.7 us | 336 clocks, 16.8 us (7.1 K) | 11.31 mK |
 
 Conversion times are counted from the edge that samples start with the typical pedestal (N = 69) and the
-typical codes of run column13. The noise is the estimate of the noise bench at tt (run column13), in which the
-terms fixed in LSB are divided by each mode's slope and the bolometer, OTA and switch noise is integrated over
-each mode's window.
+typical codes of run column13. The noise is the estimate of the noise bench at tt (run noise1), in which the
+terms fixed in LSB are divided by each mode's slope, the bolometer and other devices' current is integrated over
+each mode's window, and the OTA's noise is followed through each mode's end of reset, window and decision.
 
 S belongs to one integration time. A calibration stores the mode with S, and every other conversion raises
 mode_stale when its mode differs, because the column's offset current is integrated for a different time
@@ -179,7 +179,7 @@ corner, outside CI, 2026-12-24); the 64- and 16-clock rows come from it.
 | offset before calibration, sigma | 30 samples, tt | | 0.180 | | K | offset, schematic comparator, core extracted | column13 |
 | offset before calibration, sigma | 1,000 model columns | 0.136 | 0.144 | 0.157 | K | model | column13 |
 | residual offset after calibration, sigma | 1,000 model columns | 0.31 | 0.32 | 0.32 | LSB | model | column13 |
-| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.29 | | mK rms | noise | column13 |
+| input-referred noise, quantization excluded | tt, estimate from .noise, res_high_po flicker noise not modelled | | 6.87 | | mK rms | noise | noise1 |
 | headroom charge error, 1.2 uA for 32 clocks | ss_cold, -40 C and 125 C | 0.141 | | 0.287 | % | headroom, extracted | core9 |
 | headroom charge error, 1.9 uA for 16 clocks | ss_cold, -40 C and 125 C | 0.209 | | 0.347 | % | headroom, extracted | column13 |
 | OTA phase margin | three states, five corners | 61.5 | | 71.8 | deg | ota_loop, extracted | core9 |
@@ -218,7 +218,9 @@ INL of the model at 0.1 mK steps, against the end-point line.
 
 ![noise contributions](datasheet_noise.png)
 
-Input-referred noise contributions at tt, estimates from .noise in each phase of the conversion. The kit's
+Input-referred noise contributions at tt, estimates from .noise in each phase of the conversion (run noise1).
+The OTA's noise is one source that the conversion sees when reset ends, over the integration window and at the
+decision; its bar adds the three with their phases, and the gray bars show each instant alone. The kit's
 res_high_po model makes thermal noise only in ngspice, so the flicker noise of the threshold resistor and of
 the preamplifier's load resistors is missing from the estimate. The estimate is held to 7.2 mK, 0.8 mK under
 the 8 mK limit, to leave room for it.
@@ -231,5 +233,6 @@ Gain and 0 K offset over 1,000 model columns at tt, before and after calibration
 
 The drawn core: OTA, integrator, mirror and bias, each cell drawn and checked on its own.
 
-The plots are generated from the runs' records by sigil_ramp/datasheet.py (`make datasheet`) and the layout
-picture by layout/render.py (`make layout-picture`).
+The plots are generated from the runs' records by sigil_ramp/datasheet.py (`make datasheet`; the noise plot
+alone from a noise bench run with `python3 -m sigil_ramp.datasheet --run RUN --label NAME --only noise`) and the
+layout picture by layout/render.py (`make layout-picture`).
