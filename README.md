@@ -185,11 +185,12 @@ not land; with the integration-time modes the budget is 95 minutes. `.ci/run` pr
 core-minutes (the user and system time of every process it waited for, from bash's `times`) as its last line.
 The run that gave column14 and core10, `taskset -c 0,1 bash .ci/run` on a clean clone of 35a1acf with an empty
 HOME and ../shared beside it (2026-12-25), took 74.7 minutes (4,480 s) and printed 143.4 core-minutes;
-core.toml ended SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. Every row of its two tables,
-read against the results table above, gives column13's and core9's figure but the noise bench's (the same as
-run noise1), whose own cost grew from 34 to 37 core-seconds; the column configuration took 4,154 s against 3,722 s in column13, with no other simulation
-running on the machine, and that difference was not traced bench by bench. On aca059d (column13 and core9, 2026-12-24)
-the same command took 67.0 minutes (4,022 s) and printed 128.7 core-minutes. The same command took 92.5
+core.toml ended SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. Every row of its two
+tables, read against the results table above, gives column13's and core9's figure but the noise bench's (the
+same as run noise1), whose own cost grew from 34 to 37 core-seconds; the column configuration took 4,154 s
+against 3,722 s in column13, with no other simulation running on the machine, and that difference was not
+traced bench by bench. On aca059d (column13 and core9, 2026-12-24) the same command took 67.0 minutes (4,022
+s) and printed 128.7 core-minutes. The same command took 92.5
 minutes (5,547 s, 178.3 core-minutes) on a clean clone of cfd2a6e (runs column11 and core7) and 97.4 minutes
 (5,842 s, 189.3 core-minutes) on d342583 (runs column12 and core8, three small refactors of the readers since
 cfd2a6e, the same figures), while the modes_fine and modes_wide staircases ran in CI at tt; the second was 2.4
