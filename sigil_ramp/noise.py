@@ -115,6 +115,10 @@ def check_sweep(path, frequency):
         raise waveform.WaveformError(f"{path}: the sweep stops at {frequency[-1]:g} Hz, not {STOP_HZ:g} Hz")
 
 
+def same_sweep(frequency, reference):
+    return len(frequency) == len(reference) and np.allclose(frequency, reference, rtol=1e-9)
+
+
 def spectrum(path, columns):
     table = waveform.read(path, ["frequency"] + columns, min_rows=20)
     check_sweep(path, table["frequency"])
@@ -185,17 +189,23 @@ def rest_density(blocks, names):
 Phase = collections.namedtuple("Phase", "frequency levels blocks gain path")
 
 
+def state_parameters(state):
+    return {f"state_{name}": int(state == name) for name in ("reset", "integrate", "deintegrate")}
+
+
+def mirror_spectrum():
+    """Run bench/noise/frontend.sp de-integrating: the mirror's current noise into the summing node."""
+    run_deck("deintegrate", "bench/noise/frontend.sp", state_parameters("deintegrate"), ["mirror.dat"])
+    return spectrum(os.path.join(waveform.run_folder(), "deintegrate.mirror.dat"), ["mirror"])
+
+
 def phase(state):
-    """Run bench/noise/frontend.sp in one state: its .ac levels and its devices' noise, or the mirror's."""
-    parameters = {f"state_{name}": int(state == name) for name in ("reset", "integrate", "deintegrate")}
-    if state == "deintegrate":
-        run_deck(state, "bench/noise/frontend.sp", parameters, ["mirror.dat"])
-        return spectrum(os.path.join(waveform.run_folder(), f"{state}.mirror.dat"), ["mirror"])
-    run_deck(state, "bench/noise/frontend.sp", parameters, ["transfer.dat", "devices.raw"])
+    """Run bench/noise/frontend.sp in reset, integrating or at a decision: its .ac levels and its devices' noise."""
+    run_deck(state, "bench/noise/frontend.sp", state_parameters(state), ["transfer.dat", "devices.raw"])
     frequency, levels = transfers(os.path.join(waveform.run_folder(), f"{state}.transfer.dat"))
     path = os.path.join(waveform.run_folder(), f"{state}.devices.raw")
     noise_frequency, blocks, gain = device_blocks(path)
-    if len(noise_frequency) != len(frequency) or not np.allclose(noise_frequency, frequency, rtol=1e-9):
+    if not same_sweep(noise_frequency, frequency):
         raise waveform.WaveformError(f"{state}: the .ac and .noise sweeps differ")
     return Phase(frequency, levels, blocks, gain, path)
 
@@ -229,6 +239,12 @@ def capacitance_ratios(frequency, integrate, hold):
     return junction, sense
 
 
+def preamp_shape(hold):
+    """The preamplifier's transfer from out at a decision, over its value at the lowest frequency."""
+    gain = hold["preamp"] / hold["out"]
+    return gain / gain[0]
+
+
 def interpolate(frequency, values, fine):
     """A transfer or a density on a finer grid, its magnitude in log-log and its phase in log frequency."""
     values = np.asarray(values)
@@ -259,8 +275,8 @@ def ota_held(frequency, density, levels, ratios, clocks, deintegration_clocks):
     with the window term and Cj / C v_i read together as the capacitor's voltage while integrating,
     out - sum. The three instants are one source, so each frequency's parts are summed with their
     phases before squaring. density holds the source's density in each phase (reset, integrate,
-    hold), levels each phase's .ac levels per volt at the source; hold's decision level is the
-    preamplifier's output referred to out by its gain at the lowest frequency. Returns the rms of
+    hold), levels each phase's .ac levels per volt at the source; the decision level is out through the
+    preamplifier's transfer (preamp_shape). Returns the rms of
     the whole and of each instant alone (reset_level, integration, decision)."""
     for name in ("reset", "integrate", "hold"):
         if name not in density or name not in levels:
@@ -276,14 +292,14 @@ def ota_held(frequency, density, levels, ratios, clocks, deintegration_clocks):
     at_decision = np.exp(1j * omega * decision)
     reset, integrate, hold = (levels[name] for name in ("reset", "integrate", "hold"))
     amplitude = {name: interpolate(frequency, density[name], fine) for name in ("reset", "integrate", "hold")}
-    preamp_dc = hold["preamp"][0] / hold["out"][0]
     parts = {
         "reset_level": -amplitude["reset"] * junction * interpolate(frequency, reset["sense"], fine),
         "integration": amplitude["integrate"] * (
             interpolate(frequency, integrate["out"] - integrate["sum"], fine) * (at_end - 1)
             + (junction - sense * at_end) * interpolate(frequency, integrate["sense"], fine)),
-        "decision": amplitude["hold"] * interpolate(frequency, hold["preamp"] / preamp_dc, fine) * at_decision,
+        "decision": amplitude["hold"] * interpolate(frequency, hold["out"] * preamp_shape(hold), fine) * at_decision,
     }
+
     def rms_of(values):
         return math.sqrt(np.trapezoid(np.abs(values) ** 2, fine))
 
@@ -327,8 +343,7 @@ class FrontEnd:
         integrate, hold = states["integrate"], states["hold"]
         self.frequency = integrate.frequency
         for name, state in states.items():
-            if len(state.frequency) != len(self.frequency) or not np.allclose(state.frequency, self.frequency,
-                                                                              rtol=1e-9):
+            if not same_sweep(state.frequency, self.frequency):
                 raise waveform.WaveformError(f"{name}: its sweep differs from the integrate phase's")
         self.levels = {name: state.levels for name, state in states.items()}
         self.density = {name: ota_density(state) for name, state in states.items()}
@@ -338,9 +353,8 @@ class FrontEnd:
         # the vcm source
         self.others = rest_density(integrate.blocks, OTA_BLOCKS + BOLOMETERS)
         # the latch decides on the preamplifier's output, whose pole limits the noise that reaches it
-        shape = np.abs(hold.levels["preamp"] / hold.levels["out"])
         self.other_decision_mk = volts_to_mk(rms(self.frequency, rest_density(hold.blocks, OTA_BLOCKS)
-                                                 * shape / shape[0]))
+                                                 * np.abs(preamp_shape(hold.levels))))
 
     def window(self, clocks):
         """The terms of a mode that follow its integration window, in mK at its slope, and the OTA's parts."""
@@ -361,7 +375,7 @@ def main():
     front = FrontEnd({state: phase(state) for state in ("reset", "integrate", "hold")})
     window = {clocks: front.window(clocks) for clocks in MODE_CLOCKS}
 
-    frequency, table = phase("deintegrate")
+    frequency, table = mirror_spectrum()
     mirror = {corner: coulombs_to_mk(charge_rms(frequency, table["mirror"], clocks * CLOCK_SECONDS))
               for corner, clocks in DEINTEGRATION_CLOCKS.items()}
 

@@ -248,7 +248,7 @@ def device_record(path, drop=(), gain=1.0):
             columns[name + suffix] = part * flat
     columns["onoise_spectrum"] = np.sqrt(total) * flat
     columns["inoise_spectrum"] = np.sqrt(total) / gain * flat
-    for name in drop or ():
+    for name in drop:
         columns.pop(name)
     return write_raw(path, columns)
 
