@@ -183,14 +183,16 @@ headroom, ota_loop and startup benches carry the same loads on the nets they hol
 A machine of this project, and so its CI, may have only two cores, and a CI run longer than 120 minutes does
 not land; with the integration-time modes the budget is 95 minutes. `.ci/run` prints its wall time and its
 core-minutes (the user and system time of every process it waited for, from bash's `times`) as its last line.
-The run that gave column14 and core10, `taskset -c 0,1 bash .ci/run` on a clean clone of 35a1acf with an empty
-HOME and ../shared beside it (2026-12-25), took 74.7 minutes (4,480 s) and printed 143.4 core-minutes;
+The run that gave column15 and core11, `taskset -c 0,1 bash .ci/run` on a clean clone of ea5d308 with an empty
+HOME and ../shared beside it (2026-12-25), took 74.3 minutes (4,461 s) and printed 142.2 core-minutes;
 core.toml ended SIGNOFF PASS and column.toml SIGNOFF OPEN on its one pending goal. Every row of its two
 tables, read against the results table above, gives column13's and core9's figure but the noise bench's (the
-same as run noise1), whose own cost grew from 34 to 37 core-seconds; the column configuration took 4,154 s
-against 3,722 s in column13, with no other simulation running on the machine, and that difference was not
-traced bench by bench. On aca059d (column13 and core9, 2026-12-24) the same command took 67.0 minutes (4,022
-s) and printed 128.7 core-minutes. The same command took 92.5
+same as run noise1), whose own cost grew from 34 to 37 core-seconds. The same command on 35a1acf (column14 and
+core10, the same figures, before the noise bench's readers were tidied) took 74.7 minutes (4,480 s, 143.4
+core-minutes). The column configuration took 4,139 s and 4,154 s in these two runs against 3,722 s in
+column13, with no other simulation running on the machine, and that difference was not traced bench by bench.
+On aca059d (column13 and core9, 2026-12-24) the same command took 67.0 minutes (4,022 s) and printed 128.7
+core-minutes. The same command took 92.5
 minutes (5,547 s, 178.3 core-minutes) on a clean clone of cfd2a6e (runs column11 and core7) and 97.4 minutes
 (5,842 s, 189.3 core-minutes) on d342583 (runs column12 and core8, three small refactors of the readers since
 cfd2a6e, the same figures), while the modes_fine and modes_wide staircases ran in CI at tt; the second was 2.4
@@ -201,14 +203,14 @@ in column11, 1,427 s less, where the removed benches account for about 440 s of 
 not traced, as the earlier runs were not timed bench by bench (below). During column13, three other
 simulations ran on cores 4 to 6 of the eight-core machine, outside the run's two cores. The runs by their parts:
 
-| Part | column9, core5 | column10, core6 | column11, core7 | column12, core8 | column13, core9 | column14, core10 |
-|---|---|---|---|---|---|---|
-| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s | 68 s | 51 s | 61 s |
-| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s | 5,203 s | 3,452 s | 3,853 s |
-| column.toml, faults group | 262 s | 236 s | 321 s | 287 s | 269 s | 299 s |
-| column.toml in all | 3,575 s | 3,475 s | 5,149 s | 5,491 s | 3,722 s | 4,154 s |
-| core.toml in all, after column.toml | 259 s | 228 s | 324 s | 283 s | 249 s | 265 s |
-| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes | 5,842 s (97.4 min), 189.3 core-minutes | 4,022 s (67.0 min), 128.7 core-minutes | 4,480 s (74.7 min), 143.4 core-minutes |
+| Part | column9, core5 | column10, core6 | column11, core7 | column12, core8 | column13, core9 | column14, core10 | column15, core11 |
+|---|---|---|---|---|---|---|---|
+| build (venv, d_cosim library, layout) and pytest | 50 s | 45 s | 74 s | 68 s | 51 s | 61 s | 59 s |
+| column.toml, spec group | 3,312 s | 3,237 s | 4,826 s | 5,203 s | 3,452 s | 3,853 s | 3,832 s |
+| column.toml, faults group | 262 s | 236 s | 321 s | 287 s | 269 s | 299 s | 306 s |
+| column.toml in all | 3,575 s | 3,475 s | 5,149 s | 5,491 s | 3,722 s | 4,154 s | 4,139 s |
+| core.toml in all, after column.toml | 259 s | 228 s | 324 s | 283 s | 249 s | 265 s | 263 s |
+| `.ci/run` in all | 3,884 s (64.7 min), 123.0 core-minutes | 3,748 s (62.5 min), 118.8 core-minutes | 5,547 s (92.5 min), 178.3 core-minutes | 5,842 s (97.4 min), 189.3 core-minutes | 4,022 s (67.0 min), 128.7 core-minutes | 4,480 s (74.7 min), 143.4 core-minutes | 4,461 s (74.3 min), 142.2 core-minutes |
 
 By their cost runs the mode benches, the 16-clock headroom case and the longer logic bench with its third
 fault account for about 1,500 of the 3,570 core-seconds that column11 added to column10. The rest was not
